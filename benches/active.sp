@@ -1,0 +1,36 @@
+Horvan supply and reference current converting at 1 MS/s
+.include circuits/sampler.spice
+.include circuits/cdac_switch.spice
+.include circuits/cdac_array.spice
+.include circuits/comparator.spice
+.include circuits/ota.spice
+.include circuits/integrator.spice
+.include benches/converter.inc
+.model horvan_ctrl_model d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
+
+* a 50 kHz sine near full scale, so every conversion takes another code
+vinp inp_src 0 sin(0.6 0.28 50k)
+rinp inp_src vinp 1k
+vinn inn_src 0 sin(0.6 -0.28 50k)
+rinn inn_src vinn 1k
+
+.control
+set num_threads=1
+save valid xsupply.vavdd#branch xrefs.vrefp#branch xrefs.vrefn#branch xrefs.vvcm#branch
+tran 1n 6.4u uic
+
+* four whole conversions, from the second VALID to the sixth
+meas tran tstart when v(valid)=0.5 rise=2
+meas tran tstop when v(valid)=0.5 rise=6
+meas tran iavdd avg i(xsupply.vavdd) from=$&tstart to=$&tstop
+meas tran irefp avg i(xrefs.vrefp) from=$&tstart to=$&tstop
+meas tran irefn avg i(xrefs.vrefn) from=$&tstart to=$&tstop
+meas tran ivcm avg i(xrefs.vvcm) from=$&tstart to=$&tstop
+let total = (abs(iavdd) + abs(irefp) + abs(irefn) + abs(ivcm))/1u
+let avdd_ua = abs(iavdd)/1u
+let refs_ua = (abs(irefp) + abs(irefn) + abs(ivcm))/1u
+echo "avdd_current_ua = $&avdd_ua"
+echo "reference_current_ua = $&refs_ua"
+echo "supply_current_ua = $&total"
+.endc
+.end

@@ -1,0 +1,78 @@
+Horvan eight DC inputs across full scale in one run
+.include circuits/sampler.spice
+.include circuits/cdac_switch.spice
+.include circuits/cdac_array.spice
+.include circuits/comparator.spice
+.include circuits/ota.spice
+.include circuits/integrator.spice
+.include benches/converter.inc
+.model horvan_ctrl_model d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
+
+* input steps half way through each conversion, well after SMP opens
+* and ten clocks before the next sample
+.param vstep={0.58/7}
+.param tstep=791.7n
+vinp inp_src 0 pwl(0 0.31
++ {tstep} 0.31 {tstep+1n} {0.31+vstep}
++ {tstep+1u} {0.31+vstep} {tstep+1.001u} {0.31+2*vstep}
++ {tstep+2u} {0.31+2*vstep} {tstep+2.001u} {0.31+3*vstep}
++ {tstep+3u} {0.31+3*vstep} {tstep+3.001u} {0.31+4*vstep}
++ {tstep+4u} {0.31+4*vstep} {tstep+4.001u} {0.31+5*vstep}
++ {tstep+5u} {0.31+5*vstep} {tstep+5.001u} {0.31+6*vstep}
++ {tstep+6u} {0.31+6*vstep} {tstep+6.001u} 0.89)
+rinp inp_src vinp 1k
+vinn inn_src 0 pwl(0 0.89
++ {tstep} 0.89 {tstep+1n} {0.89-vstep}
++ {tstep+1u} {0.89-vstep} {tstep+1.001u} {0.89-2*vstep}
++ {tstep+2u} {0.89-2*vstep} {tstep+2.001u} {0.89-3*vstep}
++ {tstep+3u} {0.89-3*vstep} {tstep+3.001u} {0.89-4*vstep}
++ {tstep+4u} {0.89-4*vstep} {tstep+4.001u} {0.89-5*vstep}
++ {tstep+5u} {0.89-5*vstep} {tstep+5.001u} {0.89-6*vstep}
++ {tstep+6u} {0.89-6*vstep} {tstep+6.001u} 0.31)
+rinn inn_src vinn 1k
+
+
+.control
+set num_threads=1
+save valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 inp_src inn_src dvdd
+tran 1n 8.45u uic
+
+* code and ideal code point of each conversion, read at its VALID
+let codes = vector(8)
+let ideal = vector(8)
+foreach sample 1 2 3 4 5 6 7 8
+  meas tran tvalid when v(valid)=0.5 rise=$sample
+  let tread = tvalid + 20n
+  meas tran dvdd_level find v(dvdd) at=$&tread
+  meas tran vinp_level find v(inp_src) at=$&tread
+  meas tran vinn_level find v(inn_src) at=$&tread
+  let code = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7 8 9
+    meas tran level find v(dout$bit) at=$&tread
+    if level > dvdd_level/2
+      let code = code + weight
+    end
+    let weight = 2*weight
+  end
+  let index = $sample - 1
+  let codes[index] = code + 0.5
+  let ideal[index] = 512 + (vinp_level - vinn_level)/(1.2/1024)
+  echo "code_$sample = $&code"
+end
+
+* least-squares line of code + 0.5 against the ideal code point
+let n = 8
+let sx = n*mean(ideal)
+let sy = n*mean(codes)
+let sxx = n*mean(ideal*ideal)
+let sxy = n*mean(ideal*codes)
+let slope = (n*sxy - sx*sy)/(n*sxx - sx*sx)
+let intercept = (sy - slope*sx)/n
+let residual = abs(codes - (intercept + slope*ideal))
+let max_error = vecmax(residual)
+let gain_error = 100*(slope - 1)
+echo "gain_error_percent = $&gain_error"
+echo "max_error_lsb = $&max_error"
+.endc
+.end

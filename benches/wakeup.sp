@@ -1,0 +1,55 @@
+Horvan enable to the first correct code
+.include circuits/sampler.spice
+.include circuits/cdac_switch.spice
+.include circuits/cdac_array.spice
+.include circuits/comparator.spice
+.include circuits/ota.spice
+.include circuits/integrator.spice
+.include benches/converter.inc
+.model horvan_ctrl_model d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
+
+* EN rises after a long power-down; the input sits off mid-scale
+xinput vinp vinn bench_input vin=0.45
+.param enable_at=500n
+
+.control
+set num_threads=1
+save en valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xinput.inp_src xinput.inn_src dvdd
+tran 1n 3.9u uic
+
+meas tran tenable when v(en)=0.5 rise=1
+
+* first VALID whose code is within 1 LSB of the ideal
+let found = 0
+foreach sample 1 2 3
+  if found = 0
+    meas tran tvalid when v(valid)=0.5 rise=$sample
+    let tread = tvalid + 20n
+    meas tran dvdd_level find v(dvdd) at=$&tread
+    meas tran vinp_level find v(xinput.inp_src) at=$&tread
+    meas tran vinn_level find v(xinput.inn_src) at=$&tread
+    let code = 0
+    let weight = 1
+    foreach bit 0 1 2 3 4 5 6 7 8 9
+      meas tran level find v(dout$bit) at=$&tread
+      if level > dvdd_level/2
+        let code = code + weight
+      end
+      let weight = 2*weight
+    end
+    let x = 512 + (vinp_level - vinn_level)/(1.2/1024)
+    echo "code_$sample = $&code"
+    if abs(code + 0.5 - x) <= 1
+      let found = 1
+      let wake = (tvalid - tenable)/1u
+    end
+  end
+end
+if found = 1
+  echo "enable_to_code_us = $&wake"
+else
+  echo "no code within 1 LSB in three conversions"
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,146 @@
+* Horvan split capacitor array
+.subckt cdac_array XP AP XN AN BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 CMBP CMBN AVSS
+
+* unit 2.6u square: 10.1 fF of area plus 0.4 fF of edge, near 10.6 fF in all
+* kT/C on 32 Cu and unit sigma 0.4 %, so the MSB transition sigma stays near 0.35 LSB
+
+* P side
+* bit 8: 16 Cu on XP
+XCP8_0 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_1 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_2 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_3 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_4 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_5 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_6 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_7 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_8 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_9 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_10 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_11 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_12 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_13 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_14 XP BP8 cap_cmim w=2.6u l=2.6u
+XCP8_15 XP BP8 cap_cmim w=2.6u l=2.6u
+* bit 7: 8 Cu on XP
+XCP7_0 XP BP7 cap_cmim w=2.6u l=2.6u
+XCP7_1 XP BP7 cap_cmim w=2.6u l=2.6u
+XCP7_2 XP BP7 cap_cmim w=2.6u l=2.6u
+XCP7_3 XP BP7 cap_cmim w=2.6u l=2.6u
+XCP7_4 XP BP7 cap_cmim w=2.6u l=2.6u
+XCP7_5 XP BP7 cap_cmim w=2.6u l=2.6u
+XCP7_6 XP BP7 cap_cmim w=2.6u l=2.6u
+XCP7_7 XP BP7 cap_cmim w=2.6u l=2.6u
+* bit 6: 4 Cu on XP
+XCP6_0 XP BP6 cap_cmim w=2.6u l=2.6u
+XCP6_1 XP BP6 cap_cmim w=2.6u l=2.6u
+XCP6_2 XP BP6 cap_cmim w=2.6u l=2.6u
+XCP6_3 XP BP6 cap_cmim w=2.6u l=2.6u
+* bit 5: 2 Cu on XP
+XCP5_0 XP BP5 cap_cmim w=2.6u l=2.6u
+XCP5_1 XP BP5 cap_cmim w=2.6u l=2.6u
+* bit 4: 1 Cu on XP
+XCP4_0 XP BP4 cap_cmim w=2.6u l=2.6u
+* bit 3: 8 Cu on AP
+XCP3_0 AP BP3 cap_cmim w=2.6u l=2.6u
+XCP3_1 AP BP3 cap_cmim w=2.6u l=2.6u
+XCP3_2 AP BP3 cap_cmim w=2.6u l=2.6u
+XCP3_3 AP BP3 cap_cmim w=2.6u l=2.6u
+XCP3_4 AP BP3 cap_cmim w=2.6u l=2.6u
+XCP3_5 AP BP3 cap_cmim w=2.6u l=2.6u
+XCP3_6 AP BP3 cap_cmim w=2.6u l=2.6u
+XCP3_7 AP BP3 cap_cmim w=2.6u l=2.6u
+* bit 2: 4 Cu on AP
+XCP2_0 AP BP2 cap_cmim w=2.6u l=2.6u
+XCP2_1 AP BP2 cap_cmim w=2.6u l=2.6u
+XCP2_2 AP BP2 cap_cmim w=2.6u l=2.6u
+XCP2_3 AP BP2 cap_cmim w=2.6u l=2.6u
+* bit 1: 2 Cu on AP
+XCP1_0 AP BP1 cap_cmim w=2.6u l=2.6u
+XCP1_1 AP BP1 cap_cmim w=2.6u l=2.6u
+* bit 0: 1 Cu on AP
+XCP0_0 AP BP0 cap_cmim w=2.6u l=2.6u
+* termination: samples with the array, then sits at VCM on CMBUS
+XCTP AP CMBP cap_cmim w=2.6u l=2.6u
+* bridge 16/15 Cu: top plate on A, bottom plate on X, where parasitics do no harm
+* 2.687u square matches 16/15 of the unit with its edge capacitance
+XCBP AP XP cap_cmim w=2.687u l=2.687u
+
+* N side
+* bit 8: 16 Cu on XN
+XCN8_0 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_1 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_2 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_3 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_4 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_5 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_6 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_7 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_8 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_9 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_10 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_11 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_12 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_13 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_14 XN BN8 cap_cmim w=2.6u l=2.6u
+XCN8_15 XN BN8 cap_cmim w=2.6u l=2.6u
+* bit 7: 8 Cu on XN
+XCN7_0 XN BN7 cap_cmim w=2.6u l=2.6u
+XCN7_1 XN BN7 cap_cmim w=2.6u l=2.6u
+XCN7_2 XN BN7 cap_cmim w=2.6u l=2.6u
+XCN7_3 XN BN7 cap_cmim w=2.6u l=2.6u
+XCN7_4 XN BN7 cap_cmim w=2.6u l=2.6u
+XCN7_5 XN BN7 cap_cmim w=2.6u l=2.6u
+XCN7_6 XN BN7 cap_cmim w=2.6u l=2.6u
+XCN7_7 XN BN7 cap_cmim w=2.6u l=2.6u
+* bit 6: 4 Cu on XN
+XCN6_0 XN BN6 cap_cmim w=2.6u l=2.6u
+XCN6_1 XN BN6 cap_cmim w=2.6u l=2.6u
+XCN6_2 XN BN6 cap_cmim w=2.6u l=2.6u
+XCN6_3 XN BN6 cap_cmim w=2.6u l=2.6u
+* bit 5: 2 Cu on XN
+XCN5_0 XN BN5 cap_cmim w=2.6u l=2.6u
+XCN5_1 XN BN5 cap_cmim w=2.6u l=2.6u
+* bit 4: 1 Cu on XN
+XCN4_0 XN BN4 cap_cmim w=2.6u l=2.6u
+* bit 3: 8 Cu on AN
+XCN3_0 AN BN3 cap_cmim w=2.6u l=2.6u
+XCN3_1 AN BN3 cap_cmim w=2.6u l=2.6u
+XCN3_2 AN BN3 cap_cmim w=2.6u l=2.6u
+XCN3_3 AN BN3 cap_cmim w=2.6u l=2.6u
+XCN3_4 AN BN3 cap_cmim w=2.6u l=2.6u
+XCN3_5 AN BN3 cap_cmim w=2.6u l=2.6u
+XCN3_6 AN BN3 cap_cmim w=2.6u l=2.6u
+XCN3_7 AN BN3 cap_cmim w=2.6u l=2.6u
+* bit 2: 4 Cu on AN
+XCN2_0 AN BN2 cap_cmim w=2.6u l=2.6u
+XCN2_1 AN BN2 cap_cmim w=2.6u l=2.6u
+XCN2_2 AN BN2 cap_cmim w=2.6u l=2.6u
+XCN2_3 AN BN2 cap_cmim w=2.6u l=2.6u
+* bit 1: 2 Cu on AN
+XCN1_0 AN BN1 cap_cmim w=2.6u l=2.6u
+XCN1_1 AN BN1 cap_cmim w=2.6u l=2.6u
+* bit 0: 1 Cu on AN
+XCN0_0 AN BN0 cap_cmim w=2.6u l=2.6u
+* termination: samples with the array, then sits at VCM on CMBUS
+XCTN AN CMBN cap_cmim w=2.6u l=2.6u
+* bridge 16/15 Cu: top plate on A, bottom plate on X, where parasitics do no harm
+* 2.687u square matches 16/15 of the unit with its edge capacitance
+XCBN AN XN cap_cmim w=2.687u l=2.687u
+
+* dummies around the array, both plates grounded
+XD0 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD1 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD2 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD3 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD4 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD5 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD6 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD7 AVSS AVSS cap_cmim w=2.6u l=2.6u
+
+* wire estimates: X carries the switch and comparator routing, A is kept short
+CWXP XP AVSS 10f
+CWXN XN AVSS 10f
+CWAP AP AVSS 1.5f
+CWAN AN AVSS 1.5f
+.ends cdac_array

@@ -1,0 +1,88 @@
+* Horvan comparator: input mux, StrongARM latch, output inverters and SR latch
+.subckt comparator XP XN IP IN CMPSEL CMPSELB CMPCK Q QB AVDD AVSS
+
+* array leg, on while CMPSEL is low
+* 1u/2u passes VCM at about 29 kohm on the slow corner, under 1 ns on the input gate
+XNXP GP CMPSELB XP AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+XPXP GP CMPSEL XP AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XNXN GN CMPSELB XN AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+XPXN GN CMPSEL XN AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+
+* integrator leg, on while CMPSEL is high
+* sized like the array leg; the OTA holds IP and IN at VCM while it is off, so
+* this open leg sees mid-rail on both sides and leaks nothing worth counting into X
+XNIP GP CMPSEL IP AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+XPIP GP CMPSELB IP AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XNIN GN CMPSEL IN AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+XPIN GN CMPSELB IN AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+
+* tail
+* two in series, because the tail is the only path across AVDD in reset
+XNT1 TAIL CMPCK TAILM AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XNT2 TAILM CMPCK AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+
+* input pair
+* 8u/0.5u for offset, about 2.8 mV sigma from the pair's threshold mismatch
+XNIP1 DP GP TAIL AVSS sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52u ps=14.12u
+XNIN1 DN GN TAIL AVSS sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52u ps=14.12u
+
+* integration caps
+* gate caps of about 100 fF slow the first phase to about 2 ns, which sets the
+* input noise near 0.15 mV and keeps the outputs' common-mode dip shallow
+XNCP AVSS DP AVSS AVSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
+XNCN AVSS DN AVSS AVSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
+
+* cross-coupled pair
+* 0.2u length keeps the latch's own offset well below the input pair's
+XNLP OP ON DP AVSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XNLN ON OP DN AVSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XPLP OP ON AVDD AVDD sg13_lv_pmos w=2u l=0.2u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XPLN ON OP AVDD AVDD sg13_lv_pmos w=2u l=0.2u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+
+* reset, 0.5u restores every node well inside the 41 ns low half
+XPRP OP CMPCK AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+XPRN ON CMPCK AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+XPRDP DP CMPCK AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+XPRDN DN CMPCK AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+
+* output inverters
+* One each, equal, so the latch state loads OP and ON alike. The weak stacked PMOS keeps
+* the threshold near 0.55 V, below the 0.75 V or so that OP and ON reach together before
+* the latch decides, so S and R stay low until one output really falls.
+XPSP1 SM ON AVDD AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XPSP2 S ON SM AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XNSN1 S ON SN AVSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XNSN2 SN ON AVSS AVSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XPRP1 RM OP AVDD AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XPRP2 R OP RM AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XNRN1 R OP RN AVSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XNRN2 RN OP AVSS AVSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+
+* SR latch, Q = NOR(R, QB)
+* every device doubled in series because the held state stays powered in power-down;
+* 0.6u PMOS still drives the bridge buffer and its wire within about 1 ns
+XPQ1 QM1 R AVDD AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XPQ2 QM2 R QM1 AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XPQ3 QM3 QB QM2 AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XPQ4 Q QB QM3 AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XNQ1 Q R QN1 AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XNQ2 QN1 R AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XNQ3 Q QB QN3 AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XNQ4 QN3 QB AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+
+* SR latch, QB = NOR(S, Q)
+XPB1 BM1 S AVDD AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XPB2 BM2 S BM1 AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XPB3 BM3 Q BM2 AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XPB4 QB Q BM3 AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XNB1 QB S BN1 AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XNB2 BN1 S AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XNB3 QB Q BN3 AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XNB4 BN3 Q AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+
+* wire estimates
+CWGP GP AVSS 2f
+CWGN GN AVSS 2f
+CWOP OP AVSS 1f
+CWON ON AVSS 1f
+.ends comparator

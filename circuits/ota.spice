@@ -1,0 +1,90 @@
+* Horvan test-mode OTA: two-stage Miller, NMOS input, switched-capacitor CMFB
+.subckt ota INP INN OUTP OUTN SENSEP SENSEN VCM CK1 CK1B CK2 CK2B EN ENB AVDD AVSS
+
+* beta-multiplier reference, 1 uA a branch at tt
+XMP1 nb pb AVDD AVDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMP2 pb pb AVDD AVDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN1 nb nb vsl AVSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* eight units against one set the current with RS
+XMN2 pb nb rs AVSS sg13_lv_nmos w=16u l=2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+XRS rs vsl AVSS rhigh w=0.5e-6 l=33e-6
+
+* start-up: ST rises with EN while the reference carries no current
+* two long PMOS in series keep the pull-up to a fraction of the sink below
+XMK1 pk ENB AVDD AVDD sg13_lv_pmos w=0.3u l=8u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMK2 st ENB pk AVDD sg13_lv_pmos w=0.3u l=8u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKS st nb vsl AVSS sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMKP st ENB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMST pb st nb AVSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* power-down: reference gates to the rails, first-stage outputs high
+XMPB pb EN AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNB nb ENB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMUP o1p EN AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMUN o1n EN AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMVC vc ENB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* footer for every NMOS branch; two short devices in series leak least when off
+XMF1 vsl EN vf AVSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMF2 vf EN AVSS AVSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+
+* load bias, 1 uA
+XMNL pbl nb vsl AVSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPL pbl pbl AVDD AVDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* input pair, 20 um2 a device for 1.3 mV offset sigma
+XM1 o1p INP tail AVSS sg13_lv_nmos w=8u l=2.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XM2 o1n INN tail AVSS sg13_lv_nmos w=8u l=2.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XM0 tail nb vsl AVSS sg13_lv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+
+* first-stage loads: 1.2 uA fixed, long for low gm
+XM3A o1p pbl AVDD AVDD sg13_lv_pmos w=2.5u l=4u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XM4A o1n pbl AVDD AVDD sg13_lv_pmos w=2.5u l=4u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+* 0.5 uA from the CMFB, short to keep the mirror pole above the CM crossover
+XM3B o1p md AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM4B o1n md AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* second stage, 5 uA a side
+XM5 OUTP o1p AVDD AVDD sg13_lv_pmos w=12u l=0.5u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XM6 OUTN o1n AVDD AVDD sg13_lv_pmos w=12u l=0.5u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XM7 OUTP nb vsl AVSS sg13_lv_nmos w=10u l=2u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u
+XM8 OUTN nb vsl AVSS sg13_lv_nmos w=10u l=2u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u
+
+* Miller compensation with nulling resistors
+XRZP o1p zp AVSS rhigh w=0.5e-6 l=20e-6
+XRZN o1n zn AVSS rhigh w=0.5e-6 l=20e-6
+XCCP zp OUTP cap_cmim w=13u l=13u
+XCCN zn OUTN cap_cmim w=13u l=13u
+
+* CMFB: VC follows the sensed common mode less VCM plus VR
+XMPR vr pb AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMR vr vr vsl AVSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMC md vc vsl AVSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMD md md AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* sense capacitors
+XCSP vc SENSEP cap_cmim w=4.4u l=4.4u
+XCSN vc SENSEN cap_cmim w=4.4u l=4.4u
+
+* refresh capacitors, VCM and VR in CK1, across the sense capacitors in CK2
+* equal NMOS and PMOS widths at VCM and lone NMOS at VC and VR keep the charge injected into VC small
+XCRP crpc crpo cap_cmim w=3.1u l=3.1u
+XCRN crnc crno cap_cmim w=3.1u l=3.1u
+XSR1N crpo CK1 VCM AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XSR1P crpo CK1B VCM AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XSR2 crpc CK1 vr AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XSR3N crpo CK2 SENSEP AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XSR3P crpo CK2B SENSEP AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XSR4 crpc CK2 vc AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XSR5N crno CK1 VCM AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XSR5P crno CK1B VCM AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XSR6 crnc CK1 vr AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XSR7N crno CK2 SENSEN AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XSR7P crno CK2B SENSEN AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XSR8 crnc CK2 vc AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* wire estimates
+CWO1P o1p AVSS 2f
+CWO1N o1n AVSS 2f
+CWVC vc AVSS 2f
+.ends ota

@@ -12,6 +12,8 @@ Horvan OTA and integrator: open-loop gain, loop stability in PH1, PH2 and IRST, 
 .param sx0=0 sx1=0 tsx=1u
 .param clklo=0 clkhi=0
 .param bstep=0 tbot=1u
+.param ten0=1 tten=1n
+.param rdc=1m
 
 * loop probe: voltage and current injection at the OTA outputs
 .param vdp=0 vdn=0 idp=0 idn=0
@@ -35,7 +37,7 @@ xitop TOPB TOP DVDD 0 sg13g2_inv_4
 xssx SXIN bench_step t={tsx} from={sx0} to={sx1}
 xbsx SX SXIN DVDD 0 sg13g2_buf_1
 xisx SXB SX DVDD 0 sg13g2_inv_1
-xsten TENIN bench_step t=1n from=1 to=1
+xsten TENIN bench_step t={tten} from={ten0} to=1
 xbten TEN TENIN DVDD 0 sg13g2_buf_1
 xiten TENB TEN DVDD 0 sg13g2_inv_1
 xsrup RUPIN bench_step t=1n from=0 to=0
@@ -139,10 +141,13 @@ ccmpn OSN 0 10f
 .param ecm=0
 bsp spdc 0 v = v(VCM) + ecm + 0.5*(v(OFP) - v(OFN))
 bsn sndc 0 v = v(VCM) + ecm - 0.5*(v(OFP) - v(OFN))
-lsp xcore.sp spdc 1e12
-lsn xcore.sn sndc 1e12
+lsp xcore.sp lspr 1e15
+rsp lspr spdc {rdc}
+lsn xcore.sn lsnr 1e15
+rsn lsnr sndc {rdc}
 bcm vcdc 0 v = 0.5*(v(OFP) + v(OFN)) - v(VCM) + v(xcore.xota.vr)
-lvc xcore.xota.vc vcdc 1e12
+lvc xcore.xota.vc lvcr 1e15
+rvc lvcr vcdc {rdc}
 
 .control
 set num_threads=1
@@ -214,6 +219,7 @@ foreach k 1 0 2
   meas ac fu when tmag=1 fall=1
   meas ac phu find tph at=fu
   let value = 180 + phu
+  let value = value - 360*floor(value/360 + 0.5)
   set pm$k = "$&value"
 
   * common-mode loop with the CMFB held in CK2, then in CK1
@@ -245,36 +251,54 @@ foreach k 1 0 2
     meas ac fu when tmag=1 fall=1
     meas ac phu find tph at=fu
     let value = 180 + phu
+    let value = value - 360*floor(value/360 + 0.5)
     set cm$k$j = "$&value"
   end
   alterparam idp=0
   alterparam idn=0
 end
 
-* slew and current: reset, then TOP off, bottom plates step, SX on
-alterparam irst0=1
-alterparam irst1=0
-alterparam tirst=600n
+* slew and current from power-down with the DC aids open: TEN and reset, then
+* reset off, TOP off, bottom plates step, SX on
+alterparam rdc=1e15
+alterparam ten0=0
+alterparam tten=50n
+alterparam irst0=0
+alterparam irst1=1
+alterparam tirst=50n
 alterparam top0=1
-alterparam top1=0
-alterparam ttop=680n
+alterparam top1=1
 alterparam sx0=0
-alterparam sx1=1
-alterparam tsx=850n
-alterparam bstep=0.06
-alterparam tbot=760n
+alterparam sx1=0
 alterparam clklo=0
 alterparam clkhi=1
 reset
-tran 0.1n 1.4u
-let supply = -i(vamm)
-meas tran iavg avg supply from=250n to=583.3n
-let dosp = deriv(v(osp))
-let dosn = deriv(v(osn))
-meas tran sfall min dosp from=850n to=1.3u
-meas tran srise max dosn from=850n to=1.3u
-let slew = 1e-6*(srise - sfall)/2
-let current = 1e6*iavg
+save OSP OSN i(vamm) TEN IRST SX
+tran 0.2n 3u 0 1n
+let supply = i(vamm)
+meas tran iavg avg supply from=2.25u to=2.9167u
+let value = 1e6*iavg
+set current = "$&value"
+alterparam irst0=1
+alterparam irst1=0
+alterparam tirst=3u
+alterparam top1=0
+alterparam ttop=3.08u
+alterparam sx1=1
+alterparam tsx=3.25u
+alterparam bstep=0.06
+alterparam tbot=3.16u
+reset
+tran 0.1n 3.7u 2.9u 1n
+* slope between 20 % and 80 % of the differential step
+let vod = v(osp) - v(osn)
+meas tran vstart find vod at=3.24u
+meas tran vend find vod at=3.65u
+let v20 = vstart + 0.2*(vend - vstart)
+let v80 = vstart + 0.8*(vend - vstart)
+meas tran t20 when vod=v20 cross=1 from=3.25u
+meas tran t80 when vod=v80 cross=1 from=3.25u
+let slew = 0.5e-6*abs(v80 - v20)/(t80 - t20)
 
 let pm = vector(3)
 let pm[0] = $pm0
@@ -304,6 +328,6 @@ echo "slew_v_per_us = $&slew"
 echo "offset_mv = $offset"
 let value = 1000*$ecm
 echo "output_cm_error_mv = $&value"
-echo "supply_current_ua = $&current"
+echo "supply_current_ua = $current"
 .endc
 .end

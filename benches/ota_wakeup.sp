@@ -12,7 +12,8 @@ Horvan OTA wake-up from TEN with no current, reset closed and the CMFB clock run
 * supplies, references and clock
 xsup AVDD DVDD bench_supply
 vamm AVDD AVDDI 0
-xref VREFP VREFN VCM bench_refs
+xref VREFP VREFN VCMR bench_refs
+vvcm VCMR VCM 0
 xclk CLK bench_clock
 
 * TEN and the first integrator reset rise together; X and CsR sit at VCM as in PH1
@@ -51,20 +52,52 @@ ccmpn OSN 0 10f
 
 .control
 set num_threads=1
-save OSP OSN CLK i(vamm) xint.xcore.xota.rs xint.xcore.xota.vsl xint.xcore.xota.o1p xint.xcore.xota.o1n xint.xcore.xota.vc xint.xcore.xota.vr xint.xcore.xota.nb xint.xcore.xota.pb xint.xcore.xota.md xint.xcore.xota.tail xint.xcore.sp xint.xcore.sn
-tran 0.2n 10u 0 1n
-let ocm = 0.5*(v(osp) + v(osn))
-print v(osp)[length(ocm)-1] v(osn)[length(ocm)-1]
-meas tran a1 find v(osp) at=9.9u
-meas tran a2 find v(osn) at=9.9u
-meas tran a3 find v(xint.xcore.xota.o1p) at=9.9u
-meas tran a4 find v(xint.xcore.xota.vc) at=9.9u
-meas tran a5 find v(xint.xcore.xota.vr) at=9.9u
-meas tran a6 find v(xint.xcore.xota.md) at=9.9u
-meas tran a7 find v(xint.xcore.xota.tail) at=9.9u
-meas tran a8 find v(xint.xcore.xota.rs) at=9.9u
-meas tran a9 find v(xint.xcore.sp) at=9.9u
-meas tran b1 avg i(vamm) from=9u to=9.9u
-meas tran b2 avg i(vamm) from=1u to=1.9u
+save OSP OSN xint.xcore.xota.rs i(vamm) i(vvcm)
+tran 0.2n {tstop} 0 1n
+linearize
+
+* power-down current of the OTA's supply and of VCM, before TEN rises
+meas tran ipd avg i(vamm) from=1.5u to=1.9u
+meas tran ivcm avg i(vvcm) from=1.5u to=1.9u
+
+* bias (the reference resistor's voltage) and output common mode, sampled 1 ns
+* before each rising CLK edge, as the comparator would read them
+let tclk = 83.3333e-9
+let dt = time[1] - time[0]
+let first = ceil(2e-6/tclk) + 1
+let last = floor(9.99e-6/tclk)
+let n = last - first + 1
+let bias = vector(n)
+let ocm = vector(n)
+let tk = vector(n)
+let k = 0
+while k < n
+  let t = (first + k)*tclk - 1e-9
+  let ix = floor(t/dt + 0.5)
+  let bias[k] = v(xint.xcore.xota.rs)[ix]
+  let ocm[k] = 0.5*(v(osp)[ix] + v(osn)[ix])
+  let tk[k] = t
+  let k = k + 1
+end
+
+* final values from the last five samples, then the last sample outside either band
+let bfin = mean(bias[n-5,n-1])
+let cfin = mean(ocm[n-5,n-1])
+let settled = tk[0]
+let k = 0
+while k < n
+  if abs(bias[k] - bfin) > 0.01*abs(bfin) | abs(ocm[k] - cfin) > 0.01
+    let settled = tk[k] + tclk
+  end
+  let k = k + 1
+end
+let value = (settled - 2e-6)*1e6
+echo "settle_us = $&value"
+let value = 1000*(cfin - 0.6)
+echo "output_cm_error_mv = $&value"
+let value = 1e9*ipd
+echo "avdd_powerdown_na = $&value"
+let value = 1e9*ivcm
+echo "vcm_powerdown_na = $&value"
 .endc
 .end

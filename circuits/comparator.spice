@@ -2,19 +2,21 @@
 .subckt comparator XP XN IP IN CMPSEL CMPSELB CMPCK Q QB AVDD AVSS
 
 * array leg, on while CMPSEL is low
-* 1u/2u passes VCM at about 29 kohm on the slow corner, under 1 ns on the input gate
-XNXP GP CMPSELB XP AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
-XPXP GP CMPSEL XP AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
-XNXN GN CMPSELB XN AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
-XPXN GN CMPSEL XN AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+* The pair's gate dips about 0.1 V when the tail turns on and recovers through this gate
+* during the decision, so a mismatch in the gates' resistance reads as offset. 2u/4u keeps
+* that part near 1 mV sigma; 1u/2u gave about 2 mV at tt.
+XNXP GP CMPSELB XP AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XPXP GP CMPSEL XP AVDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
+XNXN GN CMPSELB XN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XPXN GN CMPSEL XN AVDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
 
 * integrator leg, on while CMPSEL is high
 * sized like the array leg; the OTA holds IP and IN at VCM while it is off, so
 * this open leg sees mid-rail on both sides and leaks nothing worth counting into X
-XNIP GP CMPSEL IP AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
-XPIP GP CMPSELB IP AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
-XNIN GN CMPSEL IN AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
-XPIN GN CMPSELB IN AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XNIP GP CMPSEL IP AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XPIP GP CMPSELB IP AVDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
+XNIN GN CMPSEL IN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XPIN GN CMPSELB IN AVDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
 
 * tail
 * two in series, because the tail is the only path across AVDD in reset
@@ -27,15 +29,17 @@ XNIP1 DP GP TAIL AVSS sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52e-12 as=2.12e-12 pd=9
 XNIN1 DN GN TAIL AVSS sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52u ps=14.12u
 
 * integration caps
-* gate caps of about 100 fF slow the first phase to about 2 ns, which sets the
-* input noise near 0.15 mV and keeps the outputs' common-mode dip shallow
-XNCP AVSS DP AVSS AVSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
-XNCN AVSS DN AVSS AVSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
+* About 75 fF slows the first phase to about 2 ns, which keeps the noise down and the
+* outputs' common-mode dip shallow. MIM rather than gate caps, because DP and DN sit at
+* AVDD in power-down and 16 um2 of thin gate leaked about 70 nA at fast, 85 C.
+XCDP DP AVSS cap_cmim w=7u l=7u
+XCDN DN AVSS cap_cmim w=7u l=7u
 
 * cross-coupled pair
-* 0.2u length keeps the latch's own offset well below the input pair's
-XNLP OP ON DP AVSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
-XNLN ON OP DN AVSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+* the NMOS pair's mismatch reaches the input at about a fifth, so 0.4u length
+* keeps it near 1.2 mV; the PMOS pair's hardly reaches it at all
+XNLP OP ON DP AVSS sg13_lv_nmos w=2u l=0.4u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XNLN ON OP DN AVSS sg13_lv_nmos w=2u l=0.4u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 XPLP OP ON AVDD AVDD sg13_lv_pmos w=2u l=0.2u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 XPLN ON OP AVDD AVDD sg13_lv_pmos w=2u l=0.2u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 

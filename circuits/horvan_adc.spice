@@ -4,10 +4,11 @@
 + AVDD DVDD
 
 * logic inputs into the state machine
-* every bridge is given its delay, since XSPICE defaults to 1 ns
+* every bridge is given its delay, since XSPICE defaults to 1 ns; one threshold,
+* because a time point between two thresholds gives X, and 0 to X is an edge
 abin [cmpq TSEL3 TSEL2 TSEL1 TSEL0 TEST EN RST_N CLK]
 + [dcmpq dtsel3 dtsel2 dtsel1 dtsel0 dtest den drst_n dclk] horvan_in_bridge
-.model horvan_in_bridge adc_bridge(in_low={0.45*dvdd} in_high={0.55*dvdd} rise_delay=10p fall_delay=10p)
+.model horvan_in_bridge adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=10p fall_delay=10p)
 
 * state machine: the deck supplies horvan_ctrl_model, the compiled RTL under d_cosim
 * d_cosim takes each vector most significant bit first

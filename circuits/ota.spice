@@ -2,18 +2,20 @@
 .subckt ota INP INN OUTP OUTN SENSEP SENSEN VCM CK1 CK1B CK2 CK2B EN ENB AVDD AVSS
 
 * beta-multiplier reference, 1 uA a branch at tt
+* NMOS here and in every mirror are 0.5 um long, because longer NMOS in this kit have a lower
+* Early voltage (about 2 V at 0.5 um and 0.5 V at 2 um on the fast corner)
 XMP1 nb pb AVDD AVDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMP2 pb pb AVDD AVDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMN1 nb nb vsl AVSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN1 nb nb vsl AVSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * eight units against one set the current with RS
-XMN2 pb nb rs AVSS sg13_lv_nmos w=16u l=2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+XMN2 pb nb rs AVSS sg13_lv_nmos w=8u l=0.5u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
 XRS rs vsl AVSS rhigh w=0.5e-6 l=33e-6
 
 * start-up: ST rises with EN while the reference carries no current
 * two long PMOS in series keep the pull-up to a fraction of the sink below
 XMK1 pk ENB AVDD AVDD sg13_lv_pmos w=0.3u l=8u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMK2 st ENB pk AVDD sg13_lv_pmos w=0.3u l=8u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMKS st nb vsl AVSS sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMKS st nb vsl AVSS sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XMKP st ENB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMST pb st nb AVSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
@@ -28,39 +30,48 @@ XMVC vc ENB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 XMF1 vsl EN vf AVSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XMF2 vf EN AVSS AVSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
-* load bias, 1 uA
-XMNL pbl nb vsl AVSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* load bias, 1 uA, cascoded to match the reference branch
+XMNL nl nb vsl AVSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNLC pbl vcas nl AVSS sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPL pbl pbl AVDD AVDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* input pair, 20 um2 a device for 1.3 mV offset sigma
-XM1 o1p INP tail AVSS sg13_lv_nmos w=8u l=2.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XM2 o1n INN tail AVSS sg13_lv_nmos w=8u l=2.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XM0 tail nb vsl AVSS sg13_lv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+* input pair, 20 um2 a device for 1.3 mV offset sigma, with short cascodes for gain
+XM1 c1p INP tail AVSS sg13_lv_nmos w=8u l=2.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XM2 c1n INN tail AVSS sg13_lv_nmos w=8u l=2.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XM1C o1p vcas c1p AVSS sg13_lv_nmos w=4u l=0.3u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XM2C o1n vcas c1n AVSS sg13_lv_nmos w=4u l=0.3u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XM0 tail nb vsl AVSS sg13_lv_nmos w=4u l=0.5u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
 
-* first-stage loads: 1.2 uA fixed, long for low gm
-XM3A o1p pbl AVDD AVDD sg13_lv_pmos w=2.5u l=4u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XM4A o1n pbl AVDD AVDD sg13_lv_pmos w=2.5u l=4u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-* 0.5 uA from the CMFB, short to keep the mirror pole above the CM crossover
+* cascode bias, two diodes under 0.5 uA
+XMPC vcas pb AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMCA vcas vcas vcm1 AVSS sg13_lv_nmos w=0.2u l=6u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+XMCB vcm1 vcm1 vsl AVSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* first-stage loads: 1.4 uA fixed, long for low gm
+XM3A o1p pbl AVDD AVDD sg13_lv_pmos w=2.75u l=4u ng=1 ad=0.935p as=0.935p pd=6.18u ps=6.18u
+XM4A o1n pbl AVDD AVDD sg13_lv_pmos w=2.75u l=4u ng=1 ad=0.935p as=0.935p pd=6.18u ps=6.18u
+* 0.25 uA each from the CMFB; short to keep the mirror pole above the CM crossover
 XM3B o1p md AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM4B o1n md AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * second stage, 5 uA a side
 XM5 OUTP o1p AVDD AVDD sg13_lv_pmos w=12u l=0.5u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 XM6 OUTN o1n AVDD AVDD sg13_lv_pmos w=12u l=0.5u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
-XM7 OUTP nb vsl AVSS sg13_lv_nmos w=10u l=2u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u
-XM8 OUTN nb vsl AVSS sg13_lv_nmos w=10u l=2u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u
+XM7 OUTP nb vsl AVSS sg13_lv_nmos w=5u l=0.5u ng=5 ad=1.1p as=1.1p pd=8.2u ps=8.2u
+XM8 OUTN nb vsl AVSS sg13_lv_nmos w=5u l=0.5u ng=5 ad=1.1p as=1.1p pd=8.2u ps=8.2u
 
 * Miller compensation with nulling resistors
-XRZP o1p zp AVSS rhigh w=0.5e-6 l=20e-6
-XRZN o1n zn AVSS rhigh w=0.5e-6 l=20e-6
-XCCP zp OUTP cap_cmim w=13u l=13u
-XCCN zn OUTN cap_cmim w=13u l=13u
+XRZP o1p zp AVSS rhigh w=0.5e-6 l=7e-6
+XRZN o1n zn AVSS rhigh w=0.5e-6 l=7e-6
+XCCP zp OUTP cap_cmim w=9u l=9u
+XCCN zn OUTN cap_cmim w=9u l=9u
 
 * CMFB: VC follows the sensed common mode less VCM plus VR
 XMPR vr pb AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMR vr vr vsl AVSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMC md vc vsl AVSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD md md AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMR vr vr vsl AVSS sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XMC mc vc vsl AVSS sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XMCC md vcas mc AVSS sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMD md md AVDD AVDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * sense capacitors
 XCSP vc SENSEP cap_cmim w=4.4u l=4.4u

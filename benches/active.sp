@@ -16,16 +16,16 @@ rinn inn_src vinn 1k
 
 .control
 set num_threads=1
-save valid xsupply.vavdd#branch xrefs.vrefp#branch xrefs.vrefn#branch xrefs.vvcm#branch
+save valid v.xsupply.vavdd#branch v.xrefs.vrefp#branch v.xrefs.vrefn#branch v.xrefs.vvcm#branch
 tran 1n 6.4u uic
 
 * four whole conversions, from the second VALID to the sixth
 meas tran tstart when v(valid)=0.5 rise=2
 meas tran tstop when v(valid)=0.5 rise=6
-meas tran iavdd avg i(xsupply.vavdd) from=$&tstart to=$&tstop
-meas tran irefp avg i(xrefs.vrefp) from=$&tstart to=$&tstop
-meas tran irefn avg i(xrefs.vrefn) from=$&tstart to=$&tstop
-meas tran ivcm avg i(xrefs.vvcm) from=$&tstart to=$&tstop
+meas tran iavdd avg i(v.xsupply.vavdd) from=$&tstart to=$&tstop
+meas tran irefp avg i(v.xrefs.vrefp) from=$&tstart to=$&tstop
+meas tran irefn avg i(v.xrefs.vrefn) from=$&tstart to=$&tstop
+meas tran ivcm avg i(v.xrefs.vvcm) from=$&tstart to=$&tstop
 let total = (abs(iavdd) + abs(irefp) + abs(irefn) + abs(ivcm))/1u
 let avdd_ua = abs(iavdd)/1u
 let refs_ua = (abs(irefp) + abs(irefn) + abs(ivcm))/1u

@@ -12,7 +12,9 @@ xsup AVDD DVDD bench_supply
 xclk CLKIN bench_clock delay={tfirst}
 xbck CMPCK CLKIN DVDD 0 sg13g2_buf_2
 
-* mux select, high for the preset cycles
+* Cycle 0 presets a 0 through the integrator leg, cycle 1 reads the array leg,
+* cycle 2 presets a 1 and cycle 3 reads again. CMPSEL moves just after each
+* falling edge, so X has the whole low half to recover from the charge sharing.
 vsel sel_src 0 pulse(0 {dvdd} {tfirst-tclk+45n} 0.5n 0.5n {tclk-0.5n} {2*tclk})
 rsel sel_src SELIN 100
 xbsel CMPSEL SELIN DVDD 0 sg13g2_buf_1
@@ -53,6 +55,8 @@ set num_threads=1
 save Q
 
 * halve the search interval 11 times, down to 31 uV
+* Keep the 50 ps step limit. With 0.5 ns steps the fast corner showed a false
+* 0.4 mV difference between the presets.
 set lo0 = -0.032
 set hi0 = 0.032
 set lo1 = -0.032

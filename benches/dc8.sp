@@ -37,15 +37,17 @@ set num_threads=1
 save valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 inp_src inn_src dvdd
 tran 1n 8.45u uic
 
-* code and ideal code point of each conversion, read at its VALID
+* code of each conversion, read at its VALID, and the input it sampled
+* one clock before TOP opened, eleven clocks earlier
 let codes = vector(8)
 let ideal = vector(8)
 foreach sample 1 2 3 4 5 6 7 8
   meas tran tvalid when v(valid)=0.5 rise=$sample
   let tread = tvalid + 20n
+  let tsample = tvalid - 930n
   meas tran dvdd_level find v(dvdd) at=$&tread
-  meas tran vinp_level find v(inp_src) at=$&tread
-  meas tran vinn_level find v(inn_src) at=$&tread
+  meas tran vinp_level find v(inp_src) at=$&tsample
+  meas tran vinn_level find v(inn_src) at=$&tsample
   let code = 0
   let weight = 1
   foreach bit 0 1 2 3 4 5 6 7 8 9

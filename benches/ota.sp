@@ -319,9 +319,12 @@ echo "pm_irst_deg = $pm0"
 echo "pm_ph1_deg = $pm1"
 echo "pm_ph2_deg = $pm2"
 echo "phase_margin_deg = $&pmin"
-echo "cm_pm_irst_deg = $cm00 $cm01"
-echo "cm_pm_ph1_deg = $cm10 $cm11"
-echo "cm_pm_ph2_deg = $cm20 $cm21"
+echo "cm_pm_irst_ck2_deg = $cm00"
+echo "cm_pm_irst_ck1_deg = $cm01"
+echo "cm_pm_ph1_ck2_deg = $cm10"
+echo "cm_pm_ph1_ck1_deg = $cm11"
+echo "cm_pm_ph2_ck2_deg = $cm20"
+echo "cm_pm_ph2_ck1_deg = $cm21"
 echo "cm_phase_margin_deg = $&cmin"
 echo "gbw_mhz = $gbw"
 echo "slew_v_per_us = $&slew"

@@ -7,7 +7,6 @@ Horvan OTA wake-up from TEN with no current, reset closed and the CMFB clock run
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tten=2u
-.param tstop=10u
 
 * supplies, references and clock
 xsup AVDD DVDD bench_supply
@@ -53,7 +52,7 @@ ccmpn OSN 0 10f
 .control
 set num_threads=1
 save OSP OSN xint.xcore.xota.rs i(vamm) i(vvcm)
-tran 0.2n {tstop} 0 1n
+tran 0.2n 10u 0 1n
 linearize
 
 * power-down current of the OTA's supply and of VCM, before TEN rises
@@ -91,7 +90,11 @@ while k < n
   end
   let k = k + 1
 end
+* a reset loop that ends away from VCM has not started; report the whole window
 let value = (settled - 2e-6)*1e6
+if abs(cfin - 0.6) > 0.05
+  let value = 8
+end
 echo "settle_us = $&value"
 let value = 1000*(cfin - 0.6)
 echo "output_cm_error_mv = $&value"

@@ -14,14 +14,14 @@ xinput vinp vinn bench_input vin=0.9
 
 .control
 set num_threads=1
-save xsupply.vavdd#branch xrefs.vrefp#branch xrefs.vrefn#branch xrefs.vvcm#branch
+save v.xsupply.vavdd#branch v.xrefs.vrefp#branch v.xrefs.vrefn#branch v.xrefs.vvcm#branch
 tran 2n 3u uic
 
 * mean over the last microsecond, once the nodes have settled
-meas tran iavdd avg i(xsupply.vavdd) from=2u to=3u
-meas tran irefp avg i(xrefs.vrefp) from=2u to=3u
-meas tran irefn avg i(xrefs.vrefn) from=2u to=3u
-meas tran ivcm avg i(xrefs.vvcm) from=2u to=3u
+meas tran iavdd avg i(v.xsupply.vavdd) from=2u to=3u
+meas tran irefp avg i(v.xrefs.vrefp) from=2u to=3u
+meas tran irefn avg i(v.xrefs.vrefn) from=2u to=3u
+meas tran ivcm avg i(v.xrefs.vvcm) from=2u to=3u
 let avdd_na = abs(iavdd)/1n
 let refp_na = abs(irefp)/1n
 let refn_na = abs(irefn)/1n

@@ -3,8 +3,8 @@
 
 * array leg, on while CMPSEL is low
 * The pair's gate dips about 0.1 V when the tail turns on and recovers through this gate
-* during the decision, so a mismatch in the gates' resistance reads as offset. 2u/4u keeps
-* that part near 1 mV sigma; 1u/2u gave about 2 mV at tt.
+* during the decision, so a mismatch in the gates' resistance reads as offset. 2u/4u halves
+* the resistance and its spread against 1u/2u, whose share was about 2 mV sigma at tt.
 XNXP GP CMPSELB XP AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 XPXP GP CMPSEL XP AVDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
 XNXN GN CMPSELB XN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
@@ -24,7 +24,9 @@ XNT1 TAIL CMPCK TAILM AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 
 XNT2 TAILM CMPCK AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 
 * input pair
-* 8u/0.5u for offset, about 2.8 mV sigma from the pair's threshold mismatch
+* 8u/0.5u for offset, about 2.8 mV sigma from the pair's threshold mismatch.
+* Note that these thin gates leak into X through the array leg. At fast, 85 C we saw
+* 0.25 nA a side at 0.6 V while evaluating and 2.3 nA on a side at 0.9 V.
 XNIP1 DP GP TAIL AVSS sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52u ps=14.12u
 XNIN1 DN GN TAIL AVSS sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52u ps=14.12u
 
@@ -37,7 +39,7 @@ XCDN DN AVSS cap_cmim w=7u l=7u
 
 * cross-coupled pair
 * the NMOS pair's mismatch reaches the input at about a fifth, so 0.4u length
-* keeps it near 1.2 mV; the PMOS pair's hardly reaches it at all
+* keeps it near 1 mV sigma; the PMOS pair's hardly reaches it at all
 XNLP OP ON DP AVSS sg13_lv_nmos w=2u l=0.4u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 XNLN ON OP DN AVSS sg13_lv_nmos w=2u l=0.4u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 XPLP OP ON AVDD AVDD sg13_lv_pmos w=2u l=0.2u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u

@@ -47,9 +47,9 @@ XMPC vcas pb AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XMCA vcas vcas vcm1 AVSS sg13_lv_nmos w=0.2u l=6u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
 XMCB vcm1 vcm1 vsl AVSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* first-stage loads: 1.4 uA fixed, long for low gm
-XM3A o1p pbl AVDD AVDD sg13_lv_pmos w=2.75u l=4u ng=1 ad=0.935p as=0.935p pd=6.18u ps=6.18u
-XM4A o1n pbl AVDD AVDD sg13_lv_pmos w=2.75u l=4u ng=1 ad=0.935p as=0.935p pd=6.18u ps=6.18u
+* first-stage loads: 1.5 uA fixed, long for low gm
+XM3A o1p pbl AVDD AVDD sg13_lv_pmos w=2.9u l=4u ng=1 ad=0.986p as=0.986p pd=6.48u ps=6.48u
+XM4A o1n pbl AVDD AVDD sg13_lv_pmos w=2.9u l=4u ng=1 ad=0.986p as=0.986p pd=6.48u ps=6.48u
 * 0.25 uA each from the CMFB; short to keep the mirror pole above the CM crossover
 XM3B o1p md AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM4B o1n md AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

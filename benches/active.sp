@@ -6,7 +6,7 @@ Horvan supply and reference current converting at 1 MS/s
 .include circuits/ota.spice
 .include circuits/integrator.spice
 .include benches/converter.inc
-.model horvan_ctrl_model d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
+.model horvan_ctrl_model d_cosim delay=200p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 
 * a 50 kHz sine near full scale, so every conversion takes another code
 vinp inp_src 0 sin(0.6 0.28 50k)

@@ -6,7 +6,7 @@ Horvan eight DC inputs across full scale in one run
 .include circuits/ota.spice
 .include circuits/integrator.spice
 .include benches/converter.inc
-.model horvan_ctrl_model d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
+.model horvan_ctrl_model d_cosim delay=200p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 
 * input steps half way through each conversion, well after SMP opens
 * and ten clocks before the next sample

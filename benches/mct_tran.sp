@@ -6,7 +6,7 @@ Horvan MSB-test transition from 16 incremental cycles
 .include circuits/ota.spice
 .include circuits/integrator.spice
 .include benches/converter.inc
-.model horvan_ctrl_model d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
+.model horvan_ctrl_model d_cosim delay=200p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 
 * TEST rises once the converter runs; bit selects the capacitor under test
 .param bit=8

@@ -6,7 +6,7 @@ Horvan supply and reference current in power-down
 .include circuits/ota.spice
 .include circuits/integrator.spice
 .include benches/converter.inc
-.model horvan_ctrl_model d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
+.model horvan_ctrl_model d_cosim delay=200p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 
 * EN never rises; the clock keeps running
 .param enable_at=1

@@ -6,7 +6,7 @@ Horvan enable to the first correct code
 .include circuits/ota.spice
 .include circuits/integrator.spice
 .include benches/converter.inc
-.model horvan_ctrl_model d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
+.model horvan_ctrl_model d_cosim delay=200p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 
 * EN rises after a long power-down; the input sits off mid-scale
 xinput vinp vinn bench_input vin=0.45

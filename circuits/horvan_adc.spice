@@ -8,18 +8,18 @@
 * because a time point between two thresholds gives X, and 0 to X is an edge
 abin [cmpq TSEL3 TSEL2 TSEL1 TSEL0 TEST EN RST_N CLK]
 + [dcmpq dtsel3 dtsel2 dtsel1 dtsel0 dtest den drst_n dclk] horvan_in_bridge
-.model horvan_in_bridge adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=10p fall_delay=10p)
+.model horvan_in_bridge adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=100p fall_delay=100p)
 
 * state machine: the deck supplies horvan_ctrl_model, the compiled RTL under d_cosim
 * d_cosim takes each vector most significant bit first
 actrl [dcmpq dtsel3 dtsel2 dtsel1 dtsel0 dtest den drst_n dclk]
 + [dten dpd_n dcmpsel dcmpck dph2 dph1 dirst drdn drup dsx
 + ddn8 ddn7 ddn6 ddn5 ddn4 ddn3 ddn2 ddn1 ddn0 dup8 dup7 dup6 dup5 dup4 dup3 dup2 dup1 dup0
-+ dcmv dtop dsmp dtdone dtidx3 dtidx2 dtidx1 dtidx0 dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] horvan_ctrl_model
++ dcmv dtop dsmp dtdone dtidx3 dtidx2 dtidx1 dtidx0 dvalid dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] horvan_ctrl_model
 
 * logic outputs back to analog levels; every one that reaches an analog block
 * goes through a kit buffer below, while the pins are driven from the bridge
-about [dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid dtidx0 dtidx1 dtidx2 dtidx3 dtdone
+about [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dvalid dtidx0 dtidx1 dtidx2 dtidx3 dtdone
 + dsmp dtop dcmv dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 ddn0 ddn1 ddn2 ddn3 ddn4 ddn5 ddn6 ddn7 ddn8 dsx drup drdn dirst dcmpck dcmpsel dten]
 + [DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 VALID TIDX0 TIDX1 TIDX2 TIDX3 TDONE
 + bsmp btop bcmv bup0 bup1 bup2 bup3 bup4 bup5 bup6 bup7 bup8 bdn0 bdn1 bdn2 bdn3 bdn4 bdn5 bdn6 bdn7 bdn8 bsx brup brdn birst bcmpck bcmpsel bten] horvan_out_bridge

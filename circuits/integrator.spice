@@ -9,7 +9,7 @@ XCORE XP XN OSP OSN OSP OSN VCM VREFP VREFN TOP TOPB SX SXB RUP RDN IRST IRSTB T
 .subckt integrator_core XP XN OSP OSN OFP OFN VCM VREFP VREFN TOP TOPB SX SXB RUP RDN IRST IRSTB TEN TENB CLK
 + AVDD DVDD AVSS
 
-XOTA sn sp OSP OSN OFP OFN VCM ck1 ck1b ck2 ck2b TEN TENB AVDD AVSS ota
+XOTA sn sp OSP OSN OFP OFN VCM ck1 ck1b ck2 ck2b TEN TENB ready AVDD AVSS ota
 
 * feedback capacitors, 8 Cu a side
 XCFP1 sp OFP cap_cmim w=2.6u l=2.6u
@@ -59,9 +59,9 @@ XRSPP OFP IRSTB sp AVDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68
 XRSNN OFN IRST sn AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRSNP OFN IRSTB sn AVDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* summing nodes and outputs held at VCM while TEN is low
-* the holds open 8 clocks after TEN, once the bias is up: released together with TEN, the
-* reset loop can fall into its stable state with both outputs and summing nodes at ground
+* summing nodes and outputs held at VCM until the OTA's bias is up
+* released together with TEN, the reset loop can fall into its stable state with both
+* outputs and summing nodes at ground
 XHSPN sp hold VCM AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XHSPP sp holdb VCM AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XHSNN sn hold VCM AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -71,15 +71,9 @@ XHOPP OSP holdb VCM AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 XHONN OSN hold VCM AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XHONP OSN holdb VCM AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* hold release, 8 clocks after TEN
-XH1 h1 CLK TEN TEN DVDD AVSS sg13g2_dfrbpq_1
-XH2 h2 CLK h1 TEN DVDD AVSS sg13g2_dfrbpq_1
-XH3 h3 CLK h2 TEN DVDD AVSS sg13g2_dfrbpq_1
-XH4 h4 CLK h3 TEN DVDD AVSS sg13g2_dfrbpq_1
-XH5 h5 CLK h4 TEN DVDD AVSS sg13g2_dfrbpq_1
-XH6 h6 CLK h5 TEN DVDD AVSS sg13g2_dfrbpq_1
-XH7 h7 CLK h6 TEN DVDD AVSS sg13g2_dfrbpq_1
-XH8 holdb hold CLK h7 TEN DVDD AVSS sg13g2_dfrbp_1
+* hold release
+XHLD hold ready DVDD AVSS sg13g2_inv_1
+XHLDB holdb hold DVDD AVSS sg13g2_inv_1
 
 * CMFB clock pair from CLK, held in CK2 while TEN is low
 XGCK ckn CLK TEN DVDD AVSS sg13g2_nand2_1

@@ -1,5 +1,5 @@
 * Horvan test-mode OTA: two-stage Miller, NMOS input, switched-capacitor CMFB
-.subckt ota INP INN OUTP OUTN SENSEP SENSEN VCM CK1 CK1B CK2 CK2B EN ENB AVDD AVSS
+.subckt ota INP INN OUTP OUTN SENSEP SENSEN VCM CK1 CK1B CK2 CK2B EN ENB READY AVDD AVSS
 
 * beta-multiplier reference, 1 uA a branch at tt
 * NMOS here and in every mirror are 0.5 um long, because longer NMOS in this kit have a lower
@@ -25,6 +25,11 @@ XMNB nb ENB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 XMUP o1p EN AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMUN o1n EN AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMVC vc ENB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* READY rises once the reference carries current, after about 250 ns on 200 fF
+XMRD READY pb AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMRR READY ENB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XCRD READY AVSS cap_cmim w=11.5u l=11.5u
 
 * footer for every NMOS branch; two short devices in series leak least when off
 XMF1 vsl EN vf AVSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u

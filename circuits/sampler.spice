@@ -16,17 +16,18 @@ XNCN CMBN CMV VCM AVSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=
 XPCN CMBN CMVB VCM AVDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68u ps=17.36u
 
 * top plates to VCM
-* X returns from up to 0.3 V away within a quarter of the sampling clock; the
-* width is kept small because an open gate leaks into X for the whole conversion
-XNTXP XP TOP VCM AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
-XPTXP XP TOPB VCM AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
-XNTXN XN TOP VCM AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
-XPTXN XN TOPB VCM AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
-* A carries 17 Cu, half of X
-XNTAP AP TOP VCM AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
-XPTAP AP TOPB VCM AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
-XNTAN AN TOP VCM AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
-XPTAN AN TOPB VCM AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+* X sits at mid-rail, where both devices of a gate have under 0.5 V of drive on
+* the slow corner; 1u/2u left X 1 mV short of VCM after the sampling clock
+* there, so the gates are three times that
+XNTXP XP TOP VCM AVSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=5.1e-13 as=1.02e-12 pd=3.68u ps=7.36u
+XPTXP XP TOPB VCM AVDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02e-12 as=2.04e-12 pd=6.68u ps=13.36u
+XNTXN XN TOP VCM AVSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=5.1e-13 as=1.02e-12 pd=3.68u ps=7.36u
+XPTXN XN TOPB VCM AVDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02e-12 as=2.04e-12 pd=6.68u ps=13.36u
+* A carries half the capacitance of X
+XNTAP AP TOP VCM AVSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u
+XPTAP AP TOPB VCM AVDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=5.1e-13 as=1.02e-12 pd=3.68u ps=7.36u
+XNTAN AN TOP VCM AVSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u
+XPTAN AN TOPB VCM AVDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=5.1e-13 as=1.02e-12 pd=3.68u ps=7.36u
 
 * CMBUS wire estimates, one run past nine switches a side
 CWCP CMBP AVSS 20f

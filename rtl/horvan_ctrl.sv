@@ -5,7 +5,7 @@
 // converter that counts the ones of 256 decisions for each selected capacitor,
 // with every PH2 switching step on its own rising edge.
 
-`timescale 1ps / 1ps
+`timescale 100ps / 100ps
 
 module horvan_ctrl #(
   parameter int STEP_GAP = 1

@@ -1,6 +1,9 @@
 // horvan_ctrl flattened to one input and one output vector for d_cosim
 
-`timescale 1ps / 1ps
+// The shim reports a step back in time of more than one time unit as an
+// error, and ngspice steps back a few ps whenever it rejects a time point,
+// so the time unit is 100 ps.
+`timescale 100ps / 100ps
 
 module horvan_ctrl_cosim #(
   parameter int STEP_GAP = 1

@@ -21,3 +21,19 @@ d_cosim has its own output delay, 1 ns by default, on top of the bridges. Every 
 ## The whole converter took 12 s of CPU a clock
 
 The first conversion bench ran 3.4 minutes for 17 clocks. Half of that went into a failed operating point (the top plates float until the logic runs), and most of the rest into a transient step held small because XSPICE cuts trtol to 1 whenever A devices are present. The decks now start the transient with uic, since the logic holds reset for 20 ns while everything settles, and the options give xtrtol=7. The same conversion, 768 at VIN = 0.75 V, came out of both settings; the run took 66 s instead of 119 s.
+
+## DOUT read as half DVDD
+
+At the slow corner every conversion read as code 0, although the logic had 512 in its DOUT register. The digital nets between d_cosim and the output bridge were named dout0 to dout9, the same as the pins DOUT0 to DOUT9 once SPICE folds case, so the bit was driven both as an event net and as an analog net, and the pin sat at the bridge's unknown level. At tt the same fault passed by a rounding error. The digital nets are now named dcode0 to dcode9.
+
+## Timestep too small at a comparator decision
+
+At fast with VIN = 0.89 V, and in one mismatch sample of dc8 at tt, the transient stopped with a timestep of 1e-21 s about 1.3 ns after a CMPCK edge, while the StrongARM was regenerating. The input bridge put the CMPQ event 10 ps after the analog edge, inside the steps the solver was already cutting. With 100 ps of bridge delay the same run at fast finished and gave 1007 at 0.89 V. The d_cosim output delay went from 10 ps to 200 ps at the same time, so that outputs reach the analog side directly rather than through a truncated step.
+
+## The shim reported a step back in time as an error
+
+At fast every conversion printed "time reversal" errors from the Icarus shim, which void a run. ngspice steps back a few ps whenever it rejects a time point, and the shim reports any step back longer than one Verilog time unit, which was 1 ps. The RTL now runs with a 100 ps time unit.
+
+## End codes one low at the slow corner
+
+At slow, 0.31 V converted to 18 and 0.89 V to 1005, about 1.4 LSB from the ideal 17.07 and 1006.9. The top plates had not returned to VCM when TOP opened: X_P was still 1.05 mV low and X_N 0.07 mV high. At 1.08 V and -20 C both devices of the 1u/2u reset gate have under 0.5 V of drive at mid-rail, so the gate settled with a time constant near 13 ns against one clock of sampling. The X gates are now 3u/6u and the A gates 1.5u/3u, and the same run gave 17.

@@ -6,6 +6,9 @@ Horvan one conversion of a DC input after enable
 .include circuits/ota.spice
 .include circuits/integrator.spice
 .include benches/converter.inc
+xdut vinp vinn vrefp vrefn vcm clk rst_n en test tsel3 tsel2 tsel1 tsel0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid tidx3 tidx2 tidx1 tidx0 tdone
++ avdd dvdd horvan_adc
 .model horvan_ctrl_model d_cosim delay=200p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 .param vin=0.6
 
@@ -13,7 +16,7 @@ xinput vinp vinn bench_input vin={vin}
 
 .control
 set num_threads=1
-save valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xinput.inp_src xinput.inn_src dvdd xdut.xp xdut.xn
+save valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xinput.inp_src xinput.inn_src dvdd xdut.xcore.xp xdut.xcore.xn
 tran 1n 1.45u uic
 
 * code at the first VALID

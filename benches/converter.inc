@@ -1,4 +1,4 @@
-* Horvan converter in its bench: supplies, references, clock, reset and the device
+* Horvan converter bench: supplies, references, clock, reset, controls and pin loads
 .include benches/sources.inc
 .include circuits/horvan_adc.spice
 
@@ -15,10 +15,6 @@ xtsel3 tsel3 bench_level level={floor(tsel/8)}
 xtsel2 tsel2 bench_level level={floor(tsel/4) - 2*floor(tsel/8)}
 xtsel1 tsel1 bench_level level={floor(tsel/2) - 2*floor(tsel/4)}
 xtsel0 tsel0 bench_level level={tsel - 2*floor(tsel/2)}
-
-xdut vinp vinn vrefp vrefn vcm clk rst_n en test tsel3 tsel2 tsel1 tsel0
-+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid tidx3 tidx2 tidx1 tidx0 tdone
-+ avdd dvdd horvan_adc
 
 * output pin loads
 cdout9 dout9 0 5f

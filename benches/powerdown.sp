@@ -6,6 +6,15 @@ Horvan supply and reference current in power-down
 .include circuits/ota.spice
 .include circuits/integrator.spice
 .include benches/converter.inc
+xdut vinp vinn vrefp vrefn vcm clk rst_n en test tsel3 tsel2 tsel1 tsel0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid tidx3 tidx2 tidx1 tidx0 tdone
++ avdd_sampler avdd_switch avdd_comparator avdd_integrator dvdd horvan_adc_core
+
+* each block's analog supply through its own ammeter
+vsampler avdd avdd_sampler 0
+vswitch avdd avdd_switch 0
+vcomparator avdd avdd_comparator 0
+vintegrator avdd avdd_integrator 0
 .model horvan_ctrl_model d_cosim delay=200p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 
 * EN never rises; the clock keeps running
@@ -14,7 +23,7 @@ xinput vinp vinn bench_input vin=0.9
 
 .control
 set num_threads=1
-save v.xsupply.vavdd#branch v.xrefs.vrefp#branch v.xrefs.vrefn#branch v.xrefs.vvcm#branch
+save vsampler#branch vswitch#branch vcomparator#branch vintegrator#branch v.xsupply.vavdd#branch v.xrefs.vrefp#branch v.xrefs.vrefn#branch v.xrefs.vvcm#branch
 tran 2n 3u uic
 
 * mean over the last microsecond, once the nodes have settled
@@ -32,5 +41,12 @@ echo "vrefp_leakage_na = $&refp_na"
 echo "vrefn_leakage_na = $&refn_na"
 echo "vcm_leakage_na = $&vcm_na"
 echo "leakage_na = $&total"
+
+* leakage of each block from AVDD over the same microsecond
+foreach block sampler switch comparator integrator
+  meas tran iblock avg i(v$block) from=2u to=3u
+  let block_na = abs(iblock)/1n
+  echo "block_leakage_na_$block = $&block_na"
+end
 .endc
 .end

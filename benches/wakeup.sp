@@ -6,6 +6,9 @@ Horvan enable to the first correct code
 .include circuits/ota.spice
 .include circuits/integrator.spice
 .include benches/converter.inc
+xdut vinp vinn vrefp vrefn vcm clk rst_n en test tsel3 tsel2 tsel1 tsel0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid tidx3 tidx2 tidx1 tidx0 tdone
++ avdd dvdd horvan_adc
 .model horvan_ctrl_model d_cosim delay=200p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 
 * EN rises after a long power-down; the input sits off mid-scale

@@ -2,6 +2,15 @@
 .subckt horvan_adc VINP VINN VREFP VREFN VCM CLK RST_N EN TEST TSEL3 TSEL2 TSEL1 TSEL0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID TIDX3 TIDX2 TIDX1 TIDX0 TDONE
 + AVDD DVDD
+xcore VINP VINN VREFP VREFN VCM CLK RST_N EN TEST TSEL3 TSEL2 TSEL1 TSEL0
++ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID TIDX3 TIDX2 TIDX1 TIDX0 TDONE
++ AVDD AVDD AVDD AVDD DVDD horvan_adc_core
+
+* The core brings each block's analog supply out on its own pin, so that the
+* power-down bench can measure leakage block by block; horvan_adc joins them.
+.subckt horvan_adc_core VINP VINN VREFP VREFN VCM CLK RST_N EN TEST TSEL3 TSEL2 TSEL1 TSEL0
++ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID TIDX3 TIDX2 TIDX1 TIDX0 TDONE
++ AVDD_SAMPLER AVDD_SWITCH AVDD_COMPARATOR AVDD_INTEGRATOR DVDD
 
 * logic inputs into the state machine
 * every bridge is given its delay, since XSPICE defaults to 1 ns; one threshold,
@@ -70,32 +79,32 @@ XBTEN ten bten DVDD 0 sg13g2_buf_1
 XITEN tenb ten DVDD 0 sg13g2_inv_1
 
 * sampler, switches and array
-XSAMPLE VINP VINN cmbp cmbn xp ap xn an VCM smp smpb cmv cmvb top topb AVDD 0 sampler
-XSWP0 bp0 up0 dn0 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP1 bp1 up1 dn1 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP2 bp2 up2 dn2 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP3 bp3 up3 dn3 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP4 bp4 up4 dn4 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP5 bp5 up5 dn5 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP6 bp6 up6 dn6 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP7 bp7 up7 dn7 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP8 bp8 up8 dn8 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWN0 bn0 dn0 up0 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN1 bn1 dn1 up1 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN2 bn2 dn2 up2 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN3 bn3 dn3 up3 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN4 bn4 dn4 up4 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN5 bn5 dn5 up5 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN6 bn6 dn6 up6 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN7 bn7 dn7 up7 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN8 bn8 dn8 up8 cmbn VREFP VREFN AVDD 0 cdac_switch
+XSAMPLE VINP VINN cmbp cmbn xp ap xn an VCM smp smpb cmv cmvb top topb AVDD_SAMPLER 0 sampler
+XSWP0 bp0 up0 dn0 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWP1 bp1 up1 dn1 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWP2 bp2 up2 dn2 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWP3 bp3 up3 dn3 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWP4 bp4 up4 dn4 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWP5 bp5 up5 dn5 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWP6 bp6 up6 dn6 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWP7 bp7 up7 dn7 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWP8 bp8 up8 dn8 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWN0 bn0 dn0 up0 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWN1 bn1 dn1 up1 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWN2 bn2 dn2 up2 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWN3 bn3 dn3 up3 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWN4 bn4 dn4 up4 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWN5 bn5 dn5 up5 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWN6 bn6 dn6 up6 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWN7 bn7 dn7 up7 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWN8 bn8 dn8 up8 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
 XARRAY xp ap xn an bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cmbp cmbn 0 cdac_array
 
 * comparator, reading the array or the integrator
-XCMP xp xn osp osn cmpsel cmpselb cmpck cmpq cmpqb AVDD 0 comparator
+XCMP xp xn osp osn cmpsel cmpselb cmpck cmpq cmpqb AVDD_COMPARATOR 0 comparator
 * bridge input load on the latch output
 XLQ cmpq_load cmpq DVDD 0 sg13g2_buf_1
 
 * test-mode integrator
-XINT xp xn osp osn VCM VREFP VREFN top topb sx sxb rup rdn irst irstb ten tenb CLK AVDD DVDD 0 integrator
-.ends horvan_adc
+XINT xp xn osp osn VCM VREFP VREFN top topb sx sxb rup rdn irst irstb ten tenb CLK AVDD_INTEGRATOR DVDD 0 integrator
+.ends horvan_adc_core

@@ -5,6 +5,7 @@
 xcore VINP VINN VREFP VREFN VCM CLK RST_N EN TEST TSEL3 TSEL2 TSEL1 TSEL0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID TIDX3 TIDX2 TIDX1 TIDX0 TDONE
 + AVDD AVDD AVDD AVDD DVDD horvan_adc_core
+.ends horvan_adc
 
 * The core brings each block's analog supply out on its own pin, so that the
 * power-down bench can measure leakage block by block; horvan_adc joins them.

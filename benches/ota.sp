@@ -136,7 +136,7 @@ ccmpn OSN 0 10f
 * DC point as the circuit sets it: the reset leaves each summing node at its output, and the
 * CMFB refresh leaves VC at the output common mode less VCM plus VR. The inductors carry these
 * at DC and are open from 100 Hz up. The summing nodes' common mode is held at the output
-* common mode (ecm from VCM) of a first PH1 run, because the unity-gain reset also has a
+* common mode (ecm from VCM) that the reset itself gives, because the unity-gain reset also has a
 * stable state with inputs and outputs at ground, which the operating point finds otherwise.
 .param ecm=0
 bsp spdc 0 v = v(VCM) + ecm + 0.5*(v(OFP) - v(OFN))
@@ -149,21 +149,35 @@ bcm vcdc 0 v = 0.5*(v(OFP) + v(OFN)) - v(VCM) + v(xcore.xota.vr)
 lvc xcore.xota.vc lvcr 1e15
 rvc lvcr vcdc {rdc}
 
+* PH1 with the reset open fails to converge at slow without a starting point near VCM
+.nodeset v(xcore.sp)=0.6 v(xcore.sn)=0.6 v(OSP)=0.6 v(OSN)=0.6
+
 .control
 set num_threads=1
-save OSP OSN OFP OFN xcore.sp xcore.sn i(vtp) i(vtn) i(vamm)
+save OSP OSN OFP OFN VCM xcore.sp xcore.sn i(vtp) i(vtn) i(vamm)
 
-* output common mode in PH1
-alterparam irst0=0
-alterparam irst1=0
+* output common mode and offset in reset, CMFB held in CK2
+* Until ecm matches the reset's own output common mode, the summing-node aids push current
+* through the reset switches into the outputs, which moves the IRST phase margin by degrees
+* at fast. A second pass leaves about 0.2 mV between them, a fraction of a degree.
+op
+let value = 0.5*(v(osp) + v(osn)) - v(vcm)
+set ecm = "$&value"
+alterparam ecm = $ecm
 reset
 op
 let value = 0.5*(v(osp) + v(osn)) - v(vcm)
 set ecm = "$&value"
 alterparam ecm = $ecm
+let value = 1000*(v(osp) - v(osn))
+set offset = "$&value"
 
 * configurations: 1 PH1, 0 IRST, 2 PH2
 foreach k 1 0 2
+  if $k = 1
+    alterparam irst0=0
+    alterparam irst1=0
+  end
   if $k = 0
     alterparam irst0=1
     alterparam irst1=1
@@ -177,15 +191,8 @@ foreach k 1 0 2
     alterparam sx1=1
   end
 
-  * offset in reset, CMFB held in CK2
   alterparam clklo=0
   alterparam clkhi=0
-  if $k = 0
-    reset
-    op
-    let value = 1000*(v(osp) - v(osn))
-    set offset = "$&value"
-  end
 
   * differential loop, voltage then current injection
   alterparam vdp=0.5

@@ -18,7 +18,7 @@ xcore VINP VINN VREFP VREFN VCM CLK RST_N EN TEST TSEL3 TSEL2 TSEL1 TSEL0
 * because a time point between two thresholds gives X, and 0 to X is an edge
 abin [cmpq TSEL3 TSEL2 TSEL1 TSEL0 TEST EN RST_N CLK]
 + [dcmpq dtsel3 dtsel2 dtsel1 dtsel0 dtest den drst_n dclk] horvan_in_bridge
-.model horvan_in_bridge adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=100p fall_delay=100p)
+.model horvan_in_bridge adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=1n fall_delay=1n)
 
 * state machine: the deck supplies horvan_ctrl_model, the compiled RTL under d_cosim
 * d_cosim takes each vector most significant bit first

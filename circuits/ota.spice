@@ -66,10 +66,11 @@ XM7 OUTP nb vsl AVSS sg13_lv_nmos w=5u l=0.5u ng=5 ad=1.1p as=1.1p pd=8.2u ps=8.
 XM8 OUTN nb vsl AVSS sg13_lv_nmos w=5u l=0.5u ng=5 ad=1.1p as=1.1p pd=8.2u ps=8.2u
 
 * Miller compensation with nulling resistors
-XRZP o1p zp AVSS rhigh w=0.5e-6 l=7e-6
-XRZN o1n zn AVSS rhigh w=0.5e-6 l=7e-6
-XCCP zp OUTP cap_cmim w=9u l=9u
-XCCN zn OUTN cap_cmim w=9u l=9u
+* sized for the beta = 1 reset loop at fast, where 9 um and 7 um left 42 deg
+XRZP o1p zp AVSS rhigh w=0.5e-6 l=9e-6
+XRZN o1n zn AVSS rhigh w=0.5e-6 l=9e-6
+XCCP zp OUTP cap_cmim w=9.5u l=9.5u
+XCCN zn OUTN cap_cmim w=9.5u l=9.5u
 
 * CMFB: VC follows the sensed common mode less VCM plus VR
 XMPR vr pb AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -41,7 +41,8 @@ module horvan_ctrl #(
 
   // Frame and cycle timing
   localparam int FRAME_LAST    = 11;
-  localparam int RESET_CYCLES  = 8;
+  // four integrator cycles (64 clocks, 5.3 us) outlast the OTA's 5 us start-up limit
+  localparam int RESET_CYCLES  = 4;
   localparam int LAST_CYCLE    = RESET_CYCLES + 256 - 1;
   localparam int PH2_START     = 12 - 4 * STEP_GAP;
   localparam int PATTERN_START = PH2_START + STEP_GAP;

@@ -1,0 +1,11 @@
+Horvan MSB-test transition with two clocks between test-mode steps
+.include circuits/sampler.spice
+.include circuits/cdac_switch.spice
+.include circuits/cdac_array.spice
+.include circuits/comparator.spice
+.include circuits/ota.spice
+.include circuits/integrator.spice
+.include benches/converter.inc
+.model horvan_ctrl_model d_cosim delay=200p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl_gap2.vvp"]
+.include benches/mct_tran.inc
+.end

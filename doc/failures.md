@@ -28,7 +28,7 @@ At the slow corner every conversion read as code 0, although the logic had 512 i
 
 ## Timestep too small at a comparator decision
 
-At fast with VIN = 0.89 V, and in one mismatch sample of dc8 at tt, the transient stopped with a timestep of 1e-21 s about 1.3 ns after a CMPCK edge, while the StrongARM was regenerating. The input bridge put the CMPQ event 10 ps after the analog edge, inside the steps the solver was already cutting. With 100 ps of bridge delay the same run at fast finished and gave 1007 at 0.89 V. The d_cosim output delay went from 10 ps to 200 ps at the same time, so that outputs reach the analog side directly rather than through a truncated step.
+At fast with VIN = 0.89 V, and in one mismatch sample of dc8 at tt, the transient stopped with a timestep of 1e-21 s about 1.3 ns after a CMPCK edge, while the StrongARM was regenerating. The input bridge put the CMPQ event 10 ps after the analog edge, inside the steps the solver was already cutting. With 100 ps of bridge delay the same run at fast finished and gave 1007 at 0.89 V, but dc8 still stopped the same way at tt (8.08 us) and in one slow mismatch sample (5.59 us). With 1 ns of bridge delay the CMPQ event lands after the latch has settled, and the dc8 run at tt that had stopped finished with a largest error of 0.31 LSB. Taking xtrtol back to 1 also let it finish, at twice the run time, so we kept xtrtol at 7 and the 1 ns delay. The d_cosim output delay went from 10 ps to 200 ps at the same time, so that outputs reach the analog side directly rather than through a truncated step.
 
 ## The shim reported a step back in time as an error
 

@@ -1,0 +1,101 @@
+# Horvan datasheet
+
+Horvan is a 10-bit, 1 MS/s differential SAR ADC with Vcm-based switching, for IHP SG13G2. Its input spans ±0.6 V differential around a 0.6 V common mode, so 1 LSB is 1.172 mV differential. The converter also contains its own static-linearity test: one pin starts ten reduced-code measurements, which a script turns into DNL and INL for every code.
+
+Every figure here comes from the schematic with estimated wire loads, run in ngspice 45 on the kit's models through `signoff sim`; the command is given with each table. Nothing is drawn or extracted yet.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| AVDD | supply | analog supply, 1.08 to 1.32 V |
+| DVDD | supply | logic supply, from the same rail as AVDD (see below) |
+| AVSS, DVSS | supply | ground (node 0 in the benches) |
+| VINP, VINN | input | differential input, each 0.3 to 0.9 V, common mode 0.6 V |
+| VREFP, VREFN, VCM | input | 0.9, 0.3 and 0.6 V from the system |
+| CLK | input | 12 MHz |
+| RST_N | input | asynchronous reset, active low |
+| EN | input | high converts continuously, low powers every analog block down |
+| TEST | input | a rising edge starts the measurements that TSEL selects |
+| TSEL[3:0] | input | 15 runs all ten measurements in order, 0 to 9 runs that one alone, 10 to 14 start nothing |
+| DOUT[9:0] | output | conversion code, or in test mode the count on DOUT[7:0] |
+| VALID | output | high for one CLK period when DOUT is new |
+| TIDX[3:0] | output | measurement on DOUT (0 to 8 capacitor, 9 offset), 15 whenever DOUT holds a conversion code |
+| TDONE | output | high after the last measurement that TSEL selected, until the next TEST edge, EN low or reset |
+
+AVDD and DVDD should come from the same rail. In power-down, the controls that stay high (TOP, CMV and the OTA's off signal) only drive transmission gates and power-down switches, so a DVDD up to 0.24 V below AVDD costs a few nA (see Power-down). No level shifter sits between the two domains.
+
+## Conversion
+
+The input is sampled on the bottom plates of both arrays through CMBUS while the top plates sit at VCM. The first decision needs no capacitor. Each later decision moves one capacitor a side from VCM to VREFP or VREFN, mirrored on the other side, from the 16 Cu capacitor down to the 1 Cu capacitor of the LSB array, and the tenth decision gives bit 0. A decision of 1 means that the P-side top plate is below the N-side one.
+
+Each conversion takes twelve clock periods. The logic uses both clock edges, so that the array settles in the low half of each period and the comparator decides in the high half. With fN and rN the falling and rising edges of period N:
+
+| Edge | Action |
+|---|---|
+| f0 | bottom plates return to CMBUS, CMBUS leaves VCM, SMP and TOP close; the previous code goes out on DOUT with VALID |
+| f1 | TOP opens: the sample is taken |
+| r2 | SMP opens |
+| f2 | CMBUS returns to VCM |
+| r3 to r12 | the comparator decides bits 9 to 0, one a period |
+| f3 to f11 | each decision moves the capacitor of the next bit |
+
+TOP opens before SMP and CMBUS moves last, each on its own edge, so the sampled charge does not depend on the input or on the order in which buffers happen to switch. After EN rises the logic takes two clocks to synchronise it, and the first code comes 14 clocks after EN.
+
+## Test mode
+
+In test mode the array is the input capacitor of a first-order incremental converter. The OTA with its feedback capacitors Cf (8 Cu a side) integrates the charge that the array delivers, CsR (half a unit a side) subtracts 8 LSB or adds 8 LSB of charge each cycle according to the last decision, and the SAR comparator reads the integrator output. Each measurement resets the integrator for 64 clocks, which outlast the OTA's 5 us start-up limit (TEN powers the OTA up with the first reset), and then runs 256 cycles of 16 clocks, at 750 kHz.
+
+Measurement k (0 to 8) puts capacitor k of the P side at VREFP and every lower capacitor at VREFN while the rest stay at VCM, with the N side mirrored, so the array delivers the charge of the major-carrier transition of bit k, ideally 1 LSB. Measurement 9 leaves every capacitor at VCM and gives the offset. One cycle runs as follows, one step a rising clock edge:
+
+| Step | Action |
+|---|---|
+| PH1 | TOP holds X and CsR's top plate at VCM, the bottom plates sit at VCM; in the last clock of PH1 the comparator reads the integrator |
+| 1 | TOP opens |
+| 2 | the pattern is applied, and CsR's bottom plate moves to VREFN if the last decision was 1, to VREFP if it was 0 (N side mirrored) |
+| 3 | SX joins X and CsR's top plate to the summing node, for 4 clocks |
+| 4 | SX opens |
+| 5 | the pattern and CsR return to VCM |
+| 6 | TOP closes and PH1 begins |
+
+A decision of 1 means that positive charge has built up on the P side. It is counted, and it sends the P-side CsR to VREFN in the next cycle, the opposite of what a 1 does to the array. The count of ones over 256 cycles goes to DOUT[7:0] with VALID and the measurement's number on TIDX. Count 128 is a transition of 0 LSB, and each count is 1/16 LSB, so an ideal transition of 1 LSB reads 144. The counter saturates at 255, and the reconstruction treats 0 and 255 as out of range. The transition of capacitor k is (count_k - count_9)/16 LSB.
+
+Each step has its own clock edge because the MSB transition is a 1/256 difference of two charges of 16 Cu times 0.3 V, so a pattern that moves while SX or TOP still conducts costs several LSB. The logic can be built with two clocks between the steps (STEP_GAP = 2) to check that the result does not depend on the spacing.
+
+## OTA sizing
+
+The OTA is a two-stage Miller amplifier with an NMOS input pair (8/2.5 um, 20 um2 a device, with 0.3 um cascodes), PMOS loads partly steered by a switched-capacitor CMFB, and a beta-multiplier reference of 1 uA a branch on a kit rhigh resistor, with its own start-up and power-down. The CMFB capacitors (30 fF sense, 15 fF reference) refresh on a non-overlapping pair made from CLK by kit cells, from TEN on. While TEN is low the OTA draws only leakage, and switches hold its summing nodes and outputs at VCM. They let go only once the reference reports that it is up, because the integrator-reset loop at beta = 1 has a second stable state with every node at ground.
+
+We sized it from the integrator equations of the reduced-code paper (Feitoza, Barragan, Gines and Mir, "Static linearity BIST for Vcm-based switching SAR ADCs using a reduced-code measurement technique", section III.A), with an 8-bit incremental converter (R = 8), a full scale of 16 converter LSB (xi = 16) and the integrator clocked at f_ck = 12 MHz / 16 = 750 kHz. In PH2 the summing node carries Cf, the 32 Cu array, CsR and the input gates, so beta = Cf / (Cf + Cx + CsR + Cin) = 85 / (85 + 340 + 5 + 120) = 0.15.
+
+| Quantity | Equation | Minimum | Designed for |
+|---|---|---|---|
+| DC gain | (1) A0 = 6.02 (R + 3) - 20 log(beta xi) | 58.6 dB | over 60 dB at every corner |
+| GBW | (2) f_ck (R + 3) ln 2 / pi = 1.82 MHz at beta = 1, divided by beta | 12.1 MHz | about 19 MHz with its PH2 load |
+| slew rate | (3) with beta GBW and the 0.3 V CsR step: (CsR/Cf) (VREFP - VREFN) 2 pi beta GBW | 0.45 V/us | tail current over Cc, 3.4 uA / 123 fF = 27 V/us |
+| phase margin | | 45 deg in PH1, PH2 and IRST | compensated at beta = 1 (IRST), where the margin is least |
+
+The gain needed care, because long NMOS devices in this kit have a low Early voltage (about 2.5 V at L = 2 um at tt). The mirrors use 0.5 um devices and the input pair has cascodes. A 19 kohm rhigh resistor in series with Cc puts the zero where the beta = 1 loop keeps its margin.
+
+## Power-down
+
+With EN low the logic holds every bottom plate and both top plates at VCM, keeps the comparator in reset and turns the OTA off with its summing nodes and outputs at VCM. Every gate on AVDD that stays powered has a stacked pair on its off side, and the logic and its buffers sit on DVDD, whose current is not part of the power-down limit.
+
+The table comes from one transient at the fast corner (ff, 1.32 V, 85 C) with EN low and the clock running, averaged over its last microsecond: `signoff sim signoff/horvan.toml powerdown --corner fast`. Each block's AVDD current is measured on its own supply pin of horvan_adc_core.
+
+| Pin or block | Current (nA) |
+|---|---|
+| AVDD: sampler | 0.43 |
+| AVDD: bottom-plate switches (18) | 34.9 |
+| AVDD: comparator | 4.37 |
+| AVDD: integrator and OTA | 27.0 |
+| VREFP | 0.13 |
+| VREFN | 0.002 |
+| VCM | 1.41 |
+| total | 68.2 |
+
+The limit is 500 nA. With DVDD at 1.08 V and AVDD at 1.32 V, the widest split the supply ranges allow, the total is 70.7 nA (`--at dvdd=1.08`).
+
+## Measured figures
+
+FIGURES_TEXT

@@ -37,3 +37,7 @@ At fast every conversion printed "time reversal" errors from the Icarus shim, wh
 ## End codes one low at the slow corner
 
 At slow, 0.31 V converted to 18 and 0.89 V to 1005, about 1.4 LSB from the ideal 17.07 and 1006.9. The top plates had not returned to VCM when TOP opened: X_P was still 1.05 mV low and X_N 0.07 mV high. At 1.08 V and -20 C both devices of the 1u/2u reset gate have under 0.5 V of drive at mid-rail, so the gate settled with a time constant near 13 ns against one clock of sampling. The X gates are now 3u/6u and the A gates 1.5u/3u, and the same run gave 17.
+
+## The MSB test reads 3.35 LSB at tt
+
+mct_tran gives a transition of 3.35 LSB at tt, 2.32 LSB at slow and 1.38 LSB at fast, against an ideal 1 LSB, and the same 3.35 LSB at tt with two clocks between the test-mode steps. Leakage would be worst at fast, so it is not the cause. Once the integrator reset opens, the OTA's summing nodes float at 0.619 V, 19 mV above VCM, while X and CsR's top plate are reset to VCM every cycle, so each cycle moves about 6 fC of common-mode charge into Cf on each side. How much of it turns differential is still being traced. This one is not fixed yet, and the row stays on the pending list.

@@ -13,7 +13,7 @@ set num_threads=1
 * The run is 400 clocks long; at reltol 1e-3 it takes half the time, and a
 * node error of 0.6 mV is a hundredth of an LSB at the integrator output.
 option reltol=1e-3
-save xdut.xcore.cmpck xdut.xcore.cmpq xdut.xcore.irst xdut.xcore.osp xdut.xcore.osn dvdd
+save xdut.xcore.cmpck xdut.xcore.rdn xdut.xcore.irst xdut.xcore.osp xdut.xcore.osn dvdd
 tran 2n 30u uic
 
 * integrator cycles start when the reset is released
@@ -21,12 +21,15 @@ meas tran dvdd_level find v(dvdd) at=1u
 let half = dvdd_level/2
 meas tran trelease when v(xdut.xcore.irst)=$&half fall=1
 
-* decisions 1 to 16 drive the 16 feedback steps; the 17th reads the result
+* decisions 1 to 16 drive the 16 feedback steps; the 17th reads the result.
+* A decision is taken from RDN in the cycle it drives, which is what the logic
+* captured: a latch that is still resolving when CMPCK falls can settle the
+* other way a few ns later, so Q read after the edge can disagree.
 let ones = 0
 foreach cycle 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   meas tran tdecide when v(xdut.xcore.cmpck)=$&half fall=$cycle td=$&trelease
-  let tread = tdecide + 5n
-  meas tran decision find v(xdut.xcore.cmpq) at=$&tread
+  let tend = tdecide + 1.2u
+  meas tran decision max v(xdut.xcore.rdn) from=$&tdecide to=$&tend
   if decision > half
     let ones = ones + 1
   end

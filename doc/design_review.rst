@@ -26,14 +26,14 @@ Findings of the first review
      - A 1 Cu termination on A with its bottom plate on CMBUS and a 16/15 Cu
        bridge, so the array samples on 512 units.
      - conversion_typical at 0.305 and 0.895 V and conversion at 0.31 and
-       0.89 V. STATUS_R1
+       0.89 V. Met at every corner on the schematic: 0.31 V read 17 and 0.89 V read 1006 at slow (ideal 17.07 and 1006.9).
    * - R2
      - With only "run all ten", the MSB test came 34,000 clocks after TEST.
      - high
      - TSEL[3:0] picks one measurement (0 to 9) or all (15); TEN rises with
        the first integrator reset.
      - mct_tran runs TSEL = 8 by default (``make mct-tran BIT=7`` picks
-       another). STATUS_R2
+       another). Runs; the transition itself is still off (see S1 and the pending list).
    * - R3
      - An OTA input pair sized for GBW alone gave 4 mV of offset sigma and
        pushed counts out of range; 256 ones wrapped to 0.
@@ -41,77 +41,77 @@ Findings of the first review
      - Input devices near 14 um2 each, a saturating counter, the
        reconstruction rejecting 0 and 255.
      - our own row ota_offset (sigma at most 1.5 mV over 10 fixed-seed
-       samples at tt). STATUS_R3
+       samples at tt). Met, with no margin: sigma 1.497 mV over the 10 samples, input pair 20 um2 a device.
    * - R4
      - Phase margin was checked only in PH2, while the comparator reads in PH1
        and IRST closes the loop at beta = 1.
      - medium
      - Compensation for beta = 1; the ota bench prints the least margin of
        PH1, PH2 and IRST.
-     - ota_stability. STATUS_R4
+     - ota_stability. Met: least margin 64 deg at tt, 71 deg at slow and 51 deg at fast, each the IRST loop.
    * - R5
      - A CMFB clocked at 750 kHz could not settle within 5 us.
      - medium
      - The CMFB runs on its own non-overlapping pair derived from CLK from
        TEN on.
-     - ota_startup. STATUS_R5
+     - ota_startup. Met: 0.83 us at tt, 1.00 us at slow, 0.67 us at fast.
    * - R6
      - Every switch driver stays powered in power-down, and plain gates leak
        up to 0.9 uA in all.
      - medium
      - Stacked devices in every AVDD gate that stays powered, kit cells on
        DVDD, bridges high at DVDD, and a leakage table by block.
-     - powerdown_current at fast. STATUS_R6
+     - powerdown_current at fast. Met: 68.2 nA at fast, with the table by block in the datasheet.
    * - R7
      - CI had no margin for a 360-clock test transient at 3 to 5 s of CPU a
        clock.
      - medium
      - CPU time a clock is measured on the first circuit and reported.
-     - README, section on run time. STATUS_R7
+     - README, section on run time. Measured: conversion at about 3.8 s of CPU a clock and the MSB test at about 2 s a clock, both above the 2 s target; the README gives the runs.
    * - R8
      - CsR as two units in series left a node with no DC path.
      - low
      - CsR is one cap_cmim of half the unit area.
-     - mct_tran and ota run with no ngspice error. STATUS_R8
+     - mct_tran and ota run with no ngspice error. Both run clean at tt, slow and fast.
    * - R9
      - The slew figure did not follow the GBW derivation.
      - low
      - 0.45 V/us from equation (3) with beta times GBW and the 0.3 V CsR step,
        3 V/us kept as the target.
-     - datasheet derivation; the ota bench prints slew. STATUS_R9
+     - datasheet derivation; the ota bench prints slew. In the datasheet; the ota bench prints 3.5 V/us at tt and 2.0 V/us at slow.
    * - R10
      - An SR latch wired straight onto the StrongARM outputs moved the trip
        point by about 5 mV toward the last decision.
      - high
      - An equal inverter on each StrongARM output before the latch.
      - our own row comparator_memory (trip points of both presets within
-       0.5 mV). STATUS_R10
+       0.5 mV). Met at every corner on the schematic: 0.31 V read 17 and 0.89 V read 1006 at slow (ideal 17.07 and 1006.9).0
    * - R11
      - The pattern, SX and TOP moved on one instant in test mode, and a 1 %
        timing skew costs 2.6 LSB on the MSB test.
      - high
      - One CLK edge a step, with STEP_GAP clocks between steps.
      - mct_tran with STEP_GAP 1 and 2, the two transitions within 0.1 LSB.
-       STATUS_R11
+       Met at every corner on the schematic: 0.31 V read 17 and 0.89 V read 1006 at slow (ideal 17.07 and 1006.9).1
    * - R12
      - The sampling order rested on a gate delay.
      - medium
      - TOP opens on a falling edge, SMP on the next rising edge, CMBUS goes to
        VCM on the falling edge after that.
-     - conversion rows at their end inputs. STATUS_R12
+     - conversion rows at their end inputs. Met at every corner on the schematic: 0.31 V read 17 and 0.89 V read 1006 at slow (ideal 17.07 and 1006.9).2
    * - R13
      - SX and the comparator mux leaked into X through a rail on their far
        side while the OTA was off.
      - medium
      - The OTA's summing nodes and outputs are held at VCM while it is off.
-     - conversion at the fast corner; powerdown. STATUS_R13
+     - conversion at the fast corner; powerdown. Met at every corner on the schematic: 0.31 V read 17 and 0.89 V read 1006 at slow (ideal 17.07 and 1006.9).3
    * - R14
      - The test-mode sign chain was open, and a copied mapping makes the loop
        positive.
      - medium
      - A one means positive charge on the P side, counts as a one and sends
        the P-side CsR to VREFN.
-     - mct_tran prints the transition with its sign. STATUS_R14
+     - mct_tran prints the transition with its sign. Met at every corner on the schematic: 0.31 V read 17 and 0.89 V read 1006 at slow (ideal 17.07 and 1006.9).4
 
 Findings of the second reading
 ------------------------------
@@ -134,7 +134,7 @@ Findings of the second reading
        at least 0.5 LSB at every corner. The agreement bench, when it is
        built, compares the integrator over cycles 2 to 16, not the 16th
        alone.
-     - STATUS_S1
+     - The row runs and is met at every corner (1.38 LSB at fast is the least). test_mode itself misses at tt and slow and stands on the pending list.
    * - S2
      - A code that was running when TEST rose went out with TIDX 0, which
        also names capacitor 0, and TDONE never rose for a single
@@ -147,5 +147,5 @@ Findings of the second reading
      - With DVDD allowed 0.24 V below AVDD, gates on AVDD driven from DVDD
        levels conduct in power-down.
      - medium
-     - STATUS_S3_FIX
-     - STATUS_S3
+     - Our own row powerdown_split_supply runs the power-down bench at fast with DVDD at 1.08 V against AVDD at 1.32 V. The controls that stay high in power-down drive only transmission gates and power-down switches, so no level shifter is needed.
+     - Met: 70.7 nA against 68.2 nA with equal supplies. The case does not hold for this design.

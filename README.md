@@ -46,7 +46,9 @@ make test                      # builds the logic and runs the whole sign-off, t
 
 The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that runs every bench at the corners and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make test` prints.
 
-RUN_TIME
+## Run time
+
+The whole converter runs at about 3.8 s of CPU a clock while it converts (`signoff sim signoff/horvan.toml conv --corner tt`, 17 clocks in 66 s, with one other run on the machine) and at about 2 s a clock in test mode, where the MSB-test bench runs at reltol 1e-3 (`signoff sim signoff/horvan.toml mct_tran --corner tt`, 360 clocks). Both are above the 2 s a clock that we aimed at. Most of the time goes into evaluating the 600 or so PSP transistors, about 5 ms an iteration, and most of the time points sit at clock edges. `make test` takes about RUN_MINUTES minutes on 8 cores.
 
 ## Open items
 

@@ -38,6 +38,6 @@ At fast every conversion printed "time reversal" errors from the Icarus shim, wh
 
 At slow, 0.31 V converted to 18 and 0.89 V to 1005, about 1.4 LSB from the ideal 17.07 and 1006.9. The top plates had not returned to VCM when TOP opened: X_P was still 1.05 mV low and X_N 0.07 mV high. At 1.08 V and -20 C both devices of the 1u/2u reset gate have under 0.5 V of drive at mid-rail, so the gate settled with a time constant near 13 ns against one clock of sampling. The X gates are now 3u/6u and the A gates 1.5u/3u, and the same run gave 17.
 
-## The MSB test reads 3.35 LSB at tt
+## The MSB test read 3.35 LSB at tt
 
-mct_tran gives a transition of 3.35 LSB at tt, 2.32 LSB at slow and 1.38 LSB at fast, against an ideal 1 LSB, and the same 3.35 LSB at tt with two clocks between the test-mode steps. Leakage would be worst at fast, so it is not the cause. Once the integrator reset opens, the OTA's summing nodes float at 0.619 V, 19 mV above VCM, while X and CsR's top plate are reset to VCM every cycle, so each cycle moves about 6 fC of common-mode charge into Cf on each side. How much of it turns differential is still being traced. This one is not fixed yet, and the row stays on the pending list.
+mct_tran gave a transition of 3.35 LSB at tt, 2.32 LSB at slow and 1.38 LSB at fast, against an ideal 1 LSB, and the same 3.35 LSB at tt with two clocks between the test-mode steps. Leakage would have been worst at fast, so it was not the cause. Cycle by cycle the circuit was right: the array delivered 1.2 to 1.5 LSB and CsR 8.2 LSB, and the logic sent CsR to VREFN in 9 of the 16 cycles, while the bench counted 11 ones. The bench read the comparator's Q 5 ns after CMPCK fell. On a near-zero input (the first read of the reset integrator, and one read at 0.33 mV) the latch was still resolving at the edge where the logic captured it, and settled the other way a few ns later. With the 9 ones that the logic acted on, the same run gives 1.35 LSB. The bench now takes each decision from RDN in the cycle that it drives.

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by readers who had only the
 specification and the plan, and a second reading of the plan and the
 specification followed later. Every finding is listed here with the fix that
 went into the design and the test or run that covers it. "Where it stands"
-says what the last run showed, and names the run.
+says what the last run showed. Unless it names another run, a figure there comes
+from the run of ``make test`` on a clean clone of commit 83abbc3, which runs every
+bench on the schematic at the corners its rows name.
 
 Findings of the first review
 ----------------------------
@@ -33,7 +35,7 @@ Findings of the first review
      - TSEL[3:0] picks one measurement (0 to 9) or all (15); TEN rises with
        the first integrator reset.
      - mct_tran runs TSEL = 8 by default (``make mct-tran BIT=7`` picks
-       another). Runs; the transition itself is still off (see S1 and the pending list).
+       another). Met: the MSB transition reads 1.35 LSB at tt, 1.32 LSB at slow and 1.38 LSB at fast, errors of 0.35, 0.32 and 0.38 LSB against the 1 LSB limit.
    * - R3
      - An OTA input pair sized for GBW alone gave 4 mV of offset sigma and
        pushed counts out of range; 256 ones wrapped to 0.
@@ -67,7 +69,7 @@ Findings of the first review
        clock.
      - medium
      - CPU time a clock is measured on the first circuit and reported.
-     - README, section on run time. Measured: conversion at about 3.8 s of CPU a clock and the MSB test at about 2 s a clock, both above the 2 s target; the README gives the runs.
+     - README, section on run time. Measured: conversion at about 3.8 s of CPU a clock and the MSB test at about 2 s a clock, so the 2 s target is missed while converting; the README gives the runs.
    * - R8
      - CsR as two units in series left a node with no DC path.
      - low
@@ -85,33 +87,33 @@ Findings of the first review
      - high
      - An equal inverter on each StrongARM output before the latch.
      - our own row comparator_memory (trip points of both presets within
-       0.5 mV). Met at every corner on the schematic: 0.31 V read 17 and 0.89 V read 1006 at slow (ideal 17.07 and 1006.9).0
+       0.5 mV). Met: the two trip points agree within the bench's 0.03 mV resolution at every corner.
    * - R11
      - The pattern, SX and TOP moved on one instant in test mode, and a 1 %
        timing skew costs 2.6 LSB on the MSB test.
      - high
      - One CLK edge a step, with STEP_GAP clocks between steps.
      - mct_tran with STEP_GAP 1 and 2, the two transitions within 0.1 LSB.
-       Met at every corner on the schematic: 0.31 V read 17 and 0.89 V read 1006 at slow (ideal 17.07 and 1006.9).1
+       Held: one and two clocks between the steps both give 1.3463 LSB at tt (our own row test_mode_step_gap2 keeps the second spacing in CI).
    * - R12
      - The sampling order rested on a gate delay.
      - medium
      - TOP opens on a falling edge, SMP on the next rising edge, CMBUS goes to
        VCM on the falling edge after that.
-     - conversion rows at their end inputs. Met at every corner on the schematic: 0.31 V read 17 and 0.89 V read 1006 at slow (ideal 17.07 and 1006.9).2
+     - conversion rows at their end inputs. Met at every corner once the top-plate gates were widened (see the failure notes).
    * - R13
      - SX and the comparator mux leaked into X through a rail on their far
        side while the OTA was off.
      - medium
      - The OTA's summing nodes and outputs are held at VCM while it is off.
-     - conversion at the fast corner; powerdown. Met at every corner on the schematic: 0.31 V read 17 and 0.89 V read 1006 at slow (ideal 17.07 and 1006.9).3
+     - conversion at the fast corner; powerdown. Met at fast: the conversion rows hold, and the comparator and integrator leak 4.4 nA and 27 nA in power-down.
    * - R14
      - The test-mode sign chain was open, and a copied mapping makes the loop
        positive.
      - medium
      - A one means positive charge on the P side, counts as a one and sends
        the P-side CsR to VREFN.
-     - mct_tran prints the transition with its sign. Met at every corner on the schematic: 0.31 V read 17 and 0.89 V read 1006 at slow (ideal 17.07 and 1006.9).4
+     - mct_tran prints the transition with its sign. The sign holds: the transition reads +1.35, +1.32 and +1.38 LSB at tt, slow and fast.
 
 Findings of the second reading
 ------------------------------
@@ -134,7 +136,7 @@ Findings of the second reading
        at least 0.5 LSB at every corner. The agreement bench, when it is
        built, compares the integrator over cycles 2 to 16, not the 16th
        alone.
-     - The row runs and is met at every corner (1.38 LSB at fast is the least). test_mode itself misses at tt and slow and stands on the pending list.
+     - The row is met at every corner, the least being 1.32 LSB at slow.
    * - S2
      - A code that was running when TEST rose went out with TIDX 0, which
        also names capacitor 0, and TDONE never rose for a single

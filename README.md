@@ -30,7 +30,36 @@ Everything here is hand-written SPICE on the kit's devices, a SystemVerilog stat
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with estimated wire loads, in the run of `make test` on a clean clone of commit 83abbc3. That run repeats, for each row, the bench runs that `signoff sim signoff/horvan.toml BENCH --corner CORNER` makes (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C).
+
+| Row | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| conversion_typical | conv.code_error_lsb at 0.305, 0.45, 0.6, 0.75, 0.895 V | at most 1 LSB | 0.03, 0.5, 0.5, 0.5, 0.03 | | |
+| conversion | conv.code_error_lsb at 0.31, 0.6, 0.89 V | at most 1 LSB | 0.57, 0.5, 0.57 | 0.43, 0.5, 0.43 | 0.57, 0.5, 0.57 |
+| linearity | dc8.max_error_lsb | at most 2 LSB | 0.31 | 1.54 | 0.67 |
+| linearity_mismatch | dc8.max_error_lsb, worst of 5 samples | at most 2 LSB | 0.85 | | |
+| wakeup | wakeup.enable_to_code_us | at most 2 us | 1.13 | 1.13 | 1.13 |
+| active_current | active.supply_current_ua | at most 50 uA | 3.13 | | |
+| powerdown_current | powerdown.leakage_na | at most 500 nA | | | 68.2 |
+| ota_gain | ota.gain_db | at least 60 dB | 73.4 | 76.5 | 66.2 |
+| ota_stability | ota.phase_margin_deg | at least 45 deg | 64.0 | 71.1 | 51.2 |
+| cmfb_stability | ota.cm_phase_margin_deg | at least 45 deg | 69.9 | 76.7 | 62.9 |
+| ota_startup | ota_wakeup.settle_us | at most 5 us | 0.83 | 1.00 | 0.67 |
+| test_mode | mct_tran.mct_error_lsb | at most 1 LSB | 0.35 | 0.32 | 0.38 |
+| inl_estimate, model_agreement | model and agreement | | not built | | |
+| logic_bench, logic_reset, logic_routed, logic_setup, logic_hold | RTL bench, reset test, flow | | not built | | |
+
+Rows of our own:
+
+| Row | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| comparator_memory | comparator.trip_difference_mv | at most 0.5 mV | 0.03 | 0.00 | 0.03 |
+| ota_offset | ota.offset_mv, sigma of 10 samples | at most 1.5 mV | 1.497 | | |
+| test_mode_transition | mct_tran.mct_lsb | at least 0.5 LSB | 1.35 | 1.32 | 1.38 |
+| test_mode_step_gap2 | mct_tran_gap2.mct_error_lsb | at most 1 LSB | 0.35 | | |
+| powerdown_split_supply | powerdown.leakage_na, DVDD at 1.08 V | at most 500 nA | | | 70.7 |
+
+The stretch rows (inl_estimate_max and sndr) wait for the model.
 
 ## Commands
 
@@ -48,7 +77,7 @@ The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Ver
 
 ## Run time
 
-The whole converter runs at about 3.8 s of CPU a clock while it converts (`signoff sim signoff/horvan.toml conv --corner tt`, 17 clocks in 66 s, with one other run on the machine) and at about 2 s a clock in test mode, where the MSB-test bench runs at reltol 1e-3 (`signoff sim signoff/horvan.toml mct_tran --corner tt`, 360 clocks). Both are above the 2 s a clock that we aimed at. Most of the time goes into evaluating the 600 or so PSP transistors, about 5 ms an iteration, and most of the time points sit at clock edges. `make test` takes about RUN_MINUTES minutes on 8 cores.
+The whole converter takes about 3.8 s of CPU a clock while it converts (ngspice's own statistics for a copy of the conv deck at tt: 66 s of analysis for 17 clocks, with one other run on the machine) and about 2 s a clock in test mode, where the MSB-test bench runs at reltol 1e-3 (mct_tran at tt: about 12.5 minutes for 360 clocks, with three other runs on the machine). The conversion is above the 2 s a clock that we aimed at. Most of the time goes into evaluating the 600 or so PSP transistors, about 5 ms an iteration, and most of the time points sit at clock edges. `make test` took 40 minutes on 8 cores in the run of commit 83abbc3.
 
 ## Open items
 

@@ -98,4 +98,14 @@ The limit is 500 nA. With DVDD at 1.08 V and AVDD at 1.32 V, the widest split th
 
 ## Measured figures
 
-FIGURES_TEXT
+The README holds the table of every row with its limit and its figure at each corner. The block figures that no row bounds are these, from the same runs:
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| OTA unity-gain frequency with its PH2 load | 18.3 MHz | 15.0 MHz | 28.0 MHz | `signoff sim signoff/horvan.toml ota` |
+| OTA slope of a 0.48 V output step, 20 to 80 % | 3.5 V/us | 2.0 V/us | 5.8 V/us | same |
+| OTA and bias current in test mode | 18.1 uA | 9.1 uA | 37.2 uA | same |
+| comparator current at 12 MHz, Q toggling every cycle | 3.2 uA | 3.0 uA | 3.5 uA | a block deck of the comparator alone, not kept in the repository |
+| comparator decision time at slow for 0.3 mV, CMPCK to Q | | 3.2 to 3.8 ns | | same |
+
+At fast, 85 C, the comparator's input pair leaks into X through its gates: about 0.25 nA a side at 0.6 V while it evaluates, 2.3 nA on a side at 0.9 V, and 0.05 nA in reset. Most of it is common to both sides near balance, and the conversion rows hold at fast, but it is above the 20 pA budget of the plan. The comparator's noise has not been estimated from .noise yet.

@@ -41,3 +41,39 @@ At slow, 0.31 V converted to 18 and 0.89 V to 1005, about 1.4 LSB from the ideal
 ## The MSB test read 3.35 LSB at tt
 
 mct_tran gave a transition of 3.35 LSB at tt, 2.32 LSB at slow and 1.38 LSB at fast, against an ideal 1 LSB, and the same 3.35 LSB at tt with two clocks between the test-mode steps. Leakage would have been worst at fast, so it was not the cause. Cycle by cycle the circuit was right: the array delivered 1.2 to 1.5 LSB and CsR 8.2 LSB, and the logic sent CsR to VREFN in 9 of the 16 cycles, while the bench counted 11 ones. The bench read the comparator's Q 5 ns after CMPCK fell. On a near-zero input (the first read of the reset integrator, and one read at 0.33 mV) the latch was still resolving at the edge where the logic captured it, and settled the other way a few ns later. With the 9 ones that the logic acted on, the same run gives 1.35 LSB. The bench now takes each decision from RDN in the cycle that it drives.
+
+## Comparator trip points 0.42 mV apart at fast
+
+The comparator bench first found the two preset trip points 0.42 mV apart at fast. The transient step, up to 0.5 ns, under-resolved the 1 ns integration phase of the StrongARM. The bench caps the step at 50 ps, and the difference fell inside the bench's 0.03 mV resolution.
+
+## Both latch inputs rising together
+
+Without integration capacitance the first phase of the StrongARM lasted 0.6 ns and both outputs dipped to 0.56 V, below the threshold of the output inverters, so S and R started to rise together. An integration capacitor on each internal node and weaker inverter PMOS keep the shared dip at 0.78 V against a 0.55 V threshold.
+
+## 70 nA of comparator leakage in power-down
+
+The first integration capacitors were NMOS gates, and the internal nodes sit at AVDD in power-down, so about 16 um2 of thin oxide leaked 70 nA at fast, 85 C. They are now cap_cmim units, and the comparator leaks 4.4 nA.
+
+## Comparator offset sigma of 4 to 5 mV
+
+The input pair's gates dip about 0.1 V when the tail turns on and recover through the mux gates during the decision, so the mux resistance mismatch read as offset (about 2 mV sigma with 1u/2u gates), and 0.2 um cross-coupled NMOS added 1.7 mV. Mux gates of 2u/4u and 0.4 um cross-coupled NMOS bring the sigma to 2.3 to 3 mV over 10 seeds at tt.
+
+## The integrator reset loop latched at ground
+
+The OTA bench found an operating point with every node at 0 V, and the slow start-up latched there. The unity-gain reset loop around an NMOS input pair has a second stable state at ground, reached when the VCM holds opened together with TEN. The holds now open on the reference's READY signal, once the bias is up, and ota_wakeup reports a failure when the output common mode ends more than 50 mV from VCM.
+
+## OTA gain of 61 dB
+
+Long NMOS devices in this kit have a low Early voltage (about 2.5 V at 2 um at tt, 0.55 V on the fast corner). The mirrors use 0.5 um devices and the input pair has 0.3 um cascodes, which gives 73 dB at tt and 66 dB at fast.
+
+## OTA output common mode off by 30 to 95 mV
+
+Charge injection in the switched-capacitor CMFB gave about 30 mV, and a 12 % current imbalance in the first stage, from drain-voltage mismatch in the mirrors, about 95 mV. Equal switch widths on the VCM side, larger CMFB capacitors, and cascoded load and CMFB mirrors bring the error to 5.5 mV at tt, -4.7 mV at slow and 3.5 mV at fast.
+
+## IRST phase margin of 31 deg, then 42 deg at fast
+
+A 54 kohm nulling resistor put a shelf in the loop gain and pushed the beta = 1 crossover to 84 MHz; 19 kohm fixed it at tt. At fast the bias current doubles and the crossover rises to about 61 MHz, where the higher poles do not follow, and the margin was 42 deg. A Miller capacitor 11 % larger (9.5 um square) and a longer nulling resistor give 51 deg at fast.
+
+## OTA bench void at slow
+
+The PH1 operating point diverged at slow, because with the reset open the summing nodes have only the bench's DC path and started too far from a solution. A nodeset at 0.6 V on the summing nodes and outputs fixes it, and the summing-node common mode now comes from the IRST operating point itself, as the real reset-then-hold sequence sets it.

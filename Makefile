@@ -9,7 +9,7 @@ corner_ss = slow
 corner_ff = fast
 signoff_corner = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 
-.PHONY: all rtl conv mct-tran test clean
+.PHONY: all rtl conv mct-tran mct-tran-gap2 test clean
 
 all: rtl
 
@@ -21,6 +21,9 @@ conv: rtl
 
 mct-tran: rtl
 	signoff sim signoff/horvan.toml mct_tran --corner tt --at bit=$(BIT)
+
+mct-tran-gap2: rtl
+	signoff sim signoff/horvan.toml mct_tran --corner tt --at bit=$(BIT) -D mct_deck=mct_tran_gap2 --out build/signoff/horvan.gap2
 
 test: rtl
 	signoff run signoff/horvan.toml; status=$$?; \

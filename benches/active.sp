@@ -20,7 +20,7 @@ rinn inn_src vinn 1k
 .control
 set num_threads=1
 save valid v.xsupply.vavdd#branch v.xrefs.vrefp#branch v.xrefs.vrefn#branch v.xrefs.vvcm#branch
-tran 1n 6.4u uic
+tran 5n 6.4u uic
 
 * four whole conversions, from the second VALID to the sixth
 meas tran tstart when v(valid)=0.5 rise=2

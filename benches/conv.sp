@@ -17,29 +17,20 @@ xinput vinp vinn bench_input vin={vin}
 .control
 set num_threads=1
 save valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xinput.inp_src xinput.inn_src dvdd xdut.xcore.xp xdut.xcore.xn
-tran 1n 1.45u uic
+tran 5n 1.45u uic
 
 * code at the first VALID
 meas tran tvalid when v(valid)=0.5 rise=1
 let tread = tvalid + 20n
-meas tran dvdd_level find v(dvdd) at=$&tread
-meas tran vinp_level find v(xinput.inp_src) at=$&tread
-meas tran vinn_level find v(xinput.inn_src) at=$&tread
-let code = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7 8 9
-  meas tran level find v(dout$bit) at=$&tread
-  if level > dvdd_level/2
-    let code = code + weight
-  end
-  let weight = 2*weight
-end
+let tsample = tread
+set inp = xinput.inp_src
+set inn = xinput.inn_src
+source benches/read_code.ngs
 
 * ideal code point and error
-let x = 512 + (vinp_level - vinn_level)/(1.2/1024)
-let code_error = abs(code + 0.5 - x)
+let code_error = abs(code + 0.5 - code_ideal)
 echo "code = $&code"
-echo "code_ideal = $&x"
+echo "code_ideal = $&code_ideal"
 echo "code_error_lsb = $&code_error"
 .endc
 .end

@@ -38,31 +38,22 @@ rinn inn_src vinn 1k
 .control
 set num_threads=1
 save valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 inp_src inn_src dvdd
-tran 1n 8.45u uic
+tran 5n 8.45u uic
 
 * code of each conversion, read at its VALID, and the input it sampled
 * one clock before TOP opened, eleven clocks earlier
 let codes = vector(8)
 let ideal = vector(8)
+set inp = inp_src
+set inn = inn_src
 foreach sample 1 2 3 4 5 6 7 8
   meas tran tvalid when v(valid)=0.5 rise=$sample
   let tread = tvalid + 20n
   let tsample = tvalid - 930n
-  meas tran dvdd_level find v(dvdd) at=$&tread
-  meas tran vinp_level find v(inp_src) at=$&tsample
-  meas tran vinn_level find v(inn_src) at=$&tsample
-  let code = 0
-  let weight = 1
-  foreach bit 0 1 2 3 4 5 6 7 8 9
-    meas tran level find v(dout$bit) at=$&tread
-    if level > dvdd_level/2
-      let code = code + weight
-    end
-    let weight = 2*weight
-  end
+  source benches/read_code.ngs
   let index = $sample - 1
   let codes[index] = code + 0.5
-  let ideal[index] = 512 + (vinp_level - vinn_level)/(1.2/1024)
+  let ideal[index] = code_ideal
   echo "code_$sample = $&code"
 end
 

@@ -14,7 +14,7 @@ set num_threads=1
 * node error of 0.6 mV is a hundredth of an LSB at the integrator output.
 option reltol=1e-3
 save xdut.xcore.cmpck xdut.xcore.rdn xdut.xcore.irst xdut.xcore.osp xdut.xcore.osn dvdd
-tran 2n 30u uic
+tran 5n 30u uic
 
 * integrator cycles start when the reset is released
 meas tran dvdd_level find v(dvdd) at=1u

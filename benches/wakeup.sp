@@ -12,46 +12,32 @@ xdut vinp vinn vrefp vrefn vcm clk rst_n en test tsel3 tsel2 tsel1 tsel0
 .model horvan_ctrl_model d_cosim delay=200p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 
 * EN rises after a long power-down; the input sits off mid-scale
+* EN rises 1 ns after a rising CLK edge, the worst phase, so the synchroniser
+* misses that edge and the latency is the longest the logic can give
 xinput vinp vinn bench_input vin=0.45
-.param enable_at=500n
+.param enable_at=501n
 
 .control
 set num_threads=1
 save en valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xinput.inp_src xinput.inn_src dvdd
-tran 1n 3.9u uic
+* The second code would come 1 us after the first, past the 2 us limit, so
+* the run stops after the first.
+tran 5n 1.9u uic
 
 meas tran tenable when v(en)=0.5 rise=1
+meas tran tvalid when v(valid)=0.5 rise=1
+let tread = tvalid + 20n
+let tsample = tread
+set inp = xinput.inp_src
+set inn = xinput.inn_src
+source benches/read_code.ngs
+echo "code_1 = $&code"
 
-* first VALID whose code is within 1 LSB of the ideal
-let found = 0
-foreach sample 1 2 3
-  if found = 0
-    meas tran tvalid when v(valid)=0.5 rise=$sample
-    let tread = tvalid + 20n
-    meas tran dvdd_level find v(dvdd) at=$&tread
-    meas tran vinp_level find v(xinput.inp_src) at=$&tread
-    meas tran vinn_level find v(xinput.inn_src) at=$&tread
-    let code = 0
-    let weight = 1
-    foreach bit 0 1 2 3 4 5 6 7 8 9
-      meas tran level find v(dout$bit) at=$&tread
-      if level > dvdd_level/2
-        let code = code + weight
-      end
-      let weight = 2*weight
-    end
-    let x = 512 + (vinp_level - vinn_level)/(1.2/1024)
-    echo "code_$sample = $&code"
-    if abs(code + 0.5 - x) <= 1
-      let found = 1
-      let wake = (tvalid - tenable)/1u
-    end
-  end
-end
-if found = 1
+if abs(code + 0.5 - code_ideal) <= 1
+  let wake = (tvalid - tenable)/1u
   echo "enable_to_code_us = $&wake"
 else
-  echo "no code within 1 LSB in three conversions"
+  echo "first code not within 1 LSB of the input"
   quit 1
 end
 .endc

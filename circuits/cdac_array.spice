@@ -64,7 +64,7 @@ XCP0_0 AP BP0 cap_cmim w=2.6u l=2.6u
 XCTP AP CMBP cap_cmim w=2.6u l=2.6u
 * bridge 16/15 Cu: top plate on A, bottom plate on X, where parasitics do no harm
 * 2.687u square matches 16/15 of the unit with its edge capacitance
-XCBP AP XP cap_cmim w=2.687u l=2.687u
+XCBP AP XP cap_cmim w=2.69u l=2.69u
 
 * N side
 * bit 8: 16 Cu on XN
@@ -126,9 +126,10 @@ XCN0_0 AN BN0 cap_cmim w=2.6u l=2.6u
 XCTN AN CMBN cap_cmim w=2.6u l=2.6u
 * bridge 16/15 Cu: top plate on A, bottom plate on X, where parasitics do no harm
 * 2.687u square matches 16/15 of the unit with its edge capacitance
-XCBN AN XN cap_cmim w=2.687u l=2.687u
+XCBN AN XN cap_cmim w=2.69u l=2.69u
 
-* dummies around the array, both plates grounded
+* dummies, both plates on AVSS: the ring around both sides (rows above and below,
+* the outer columns) and one inside each side (layout/cdac_array.py draws 48)
 XD0 AVSS AVSS cap_cmim w=2.6u l=2.6u
 XD1 AVSS AVSS cap_cmim w=2.6u l=2.6u
 XD2 AVSS AVSS cap_cmim w=2.6u l=2.6u
@@ -137,10 +138,45 @@ XD4 AVSS AVSS cap_cmim w=2.6u l=2.6u
 XD5 AVSS AVSS cap_cmim w=2.6u l=2.6u
 XD6 AVSS AVSS cap_cmim w=2.6u l=2.6u
 XD7 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD8 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD9 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD10 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD11 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD12 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD13 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD14 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD15 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD16 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD17 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD18 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD19 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD20 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD21 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD22 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD23 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD24 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD25 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD26 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD27 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD28 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD29 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD30 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD31 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD32 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD33 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD34 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD35 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD36 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD37 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD38 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD39 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD40 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD41 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD42 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD43 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD44 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD45 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD46 AVSS AVSS cap_cmim w=2.6u l=2.6u
+XD47 AVSS AVSS cap_cmim w=2.6u l=2.6u
 
-* wire estimates: X carries the switch and comparator routing, A is kept short
-CWXP XP AVSS 10f
-CWXN XN AVSS 10f
-CWAP AP AVSS 1.5f
-CWAN AN AVSS 1.5f
 .ends cdac_array

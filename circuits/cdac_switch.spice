@@ -1,5 +1,5 @@
 * Horvan bottom-plate switch: VREFP on UP, VREFN on DN, CMBUS otherwise
-.subckt cdac_switch BOT UP DN CM VREFP VREFN AVDD AVSS
+.subckt cdac_switch BOT UP DN CM VREFP VREFN AVDD AVSS units=1
 
 * UPB: UP inverted; NMOS stacked since it is off in power-down
 XPUB upb UP AVDD AVDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=2.856e-13 as=2.856e-13 pd=2.36u ps=2.36u
@@ -25,7 +25,9 @@ XPREF BOT upb VREFP AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd
 * NMOS alone passes 0.3 V with at least 0.78 V of drive
 XNREF BOT DN VREFN AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
 
-* CMBUS gate; carries the input while sampling, so sized at VCM on the slow corner
-XNCM BOT cmen CM AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
-XPCM BOT cmenb CM AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+* CMBUS gate; carries the input while sampling
+* Near 0.55 V on the slow corner both devices sit at threshold and a 1u/2u pair is 74 kohm,
+* so the gate grows with the capacitor it serves: units=4 on 16 Cu, 2 on 8 Cu, 1 on the rest.
+XNCM BOT cmen CM AVSS sg13_lv_nmos w={units*1u} l=0.13u ng=1 ad={units*3.4e-13} as={units*3.4e-13} pd={units*1u+0.68u} ps={units*1u+0.68u}
+XPCM BOT cmenb CM AVDD sg13_lv_pmos w={units*2u} l=0.13u ng=1 ad={units*6.8e-13} as={units*6.8e-13} pd={units*2u+0.68u} ps={units*2u+0.68u}
 .ends cdac_switch

@@ -36,10 +36,10 @@ about [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dva
 .model horvan_out_bridge dac_bridge(out_low=0 out_high={dvdd} out_undef={0.5*dvdd} t_rise=50p t_fall=50p)
 
 * sampling controls with their complements
-XBSMP smp bsmp DVDD 0 sg13g2_buf_2
-XISMP smpb smp DVDD 0 sg13g2_inv_2
-XBCMV cmv bcmv DVDD 0 sg13g2_buf_2
-XICMV cmvb cmv DVDD 0 sg13g2_inv_2
+XBSMP smp bsmp DVDD 0 sg13g2_buf_4
+XISMP smpb smp DVDD 0 sg13g2_inv_4
+XBCMV cmv bcmv DVDD 0 sg13g2_buf_4
+XICMV cmvb cmv DVDD 0 sg13g2_inv_4
 * TOP drives the four top-plate gates and the integrator's CsR gates
 XBTOP top btop DVDD 0 sg13g2_buf_4
 XITOP topb top DVDD 0 sg13g2_inv_4
@@ -88,8 +88,8 @@ XSWP3 bp3 up3 dn3 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
 XSWP4 bp4 up4 dn4 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
 XSWP5 bp5 up5 dn5 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
 XSWP6 bp6 up6 dn6 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
-XSWP7 bp7 up7 dn7 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
-XSWP8 bp8 up8 dn8 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWP7 bp7 up7 dn7 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch units=2
+XSWP8 bp8 up8 dn8 cmbp VREFP VREFN AVDD_SWITCH 0 cdac_switch units=4
 XSWN0 bn0 dn0 up0 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
 XSWN1 bn1 dn1 up1 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
 XSWN2 bn2 dn2 up2 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
@@ -97,8 +97,8 @@ XSWN3 bn3 dn3 up3 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
 XSWN4 bn4 dn4 up4 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
 XSWN5 bn5 dn5 up5 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
 XSWN6 bn6 dn6 up6 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
-XSWN7 bn7 dn7 up7 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
-XSWN8 bn8 dn8 up8 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch
+XSWN7 bn7 dn7 up7 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch units=2
+XSWN8 bn8 dn8 up8 cmbn VREFP VREFN AVDD_SWITCH 0 cdac_switch units=4
 XARRAY xp ap xn an bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cmbp cmbn 0 cdac_array
 
 * comparator, reading the array or the integrator

@@ -2,18 +2,19 @@
 .subckt sampler VINP VINN CMBP CMBN XP AP XN AN VCM SMP SMPB CMV CMVB TOP TOPB AVDD AVSS
 
 * input onto CMBUS
-* 4u/8u keeps the gate near 3 kohm at VCM on the slow corner, 1 ns on 330 fF
-XNSP CMBP SMP VINP AVSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=4.68u ps=9.36u
-XPSP CMBP SMPB VINP AVDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68u ps=17.36u
-XNSN CMBN SMP VINN AVSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=4.68u ps=9.36u
-XPSN CMBN SMPB VINN AVDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68u ps=17.36u
+* 12u/24u is 4.8 kohm at 0.55 V on the slow corner, the worst point of the range,
+* 2 ns on the 420 fF of a side's bottom plates and CMBUS
+XNSP CMBP SMP VINP AVSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.04e-12 as=3.06e-12 pd=13.36u ps=20.04u
+XPSP CMBP SMPB VINP AVDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.08e-12 as=6.12e-12 pd=25.36u ps=38.04u
+XNSN CMBN SMP VINN AVSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.04e-12 as=3.06e-12 pd=13.36u ps=20.04u
+XPSN CMBN SMPB VINN AVDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.08e-12 as=6.12e-12 pd=25.36u ps=38.04u
 
 * CMBUS to VCM
-* returns every unswitched bottom plate to VCM, so sized like the input gate
-XNCP CMBP CMV VCM AVSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=4.68u ps=9.36u
-XPCP CMBP CMVB VCM AVDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68u ps=17.36u
-XNCN CMBN CMV VCM AVSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=4.68u ps=9.36u
-XPCN CMBN CMVB VCM AVDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68u ps=17.36u
+* moves every bottom plate from the input to VCM half a clock before the first decision, so sized like the input gate
+XNCP CMBP CMV VCM AVSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.04e-12 as=3.06e-12 pd=13.36u ps=20.04u
+XPCP CMBP CMVB VCM AVDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.08e-12 as=6.12e-12 pd=25.36u ps=38.04u
+XNCN CMBN CMV VCM AVSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.04e-12 as=3.06e-12 pd=13.36u ps=20.04u
+XPCN CMBN CMVB VCM AVDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.08e-12 as=6.12e-12 pd=25.36u ps=38.04u
 
 * top plates to VCM
 * X sits at mid-rail, where both devices of a gate have under 0.5 V of drive on

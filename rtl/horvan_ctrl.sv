@@ -75,12 +75,14 @@ module horvan_ctrl #(
   logic test_meta, test_sync, test_last;
   logic test_rise;
 
+  // The TEST stages reset high, so that a level held through reset is not
+  // taken for a rise; only a rise seen after reset starts a run.
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
       en_meta   <= 1'b0;
-      test_meta <= 1'b0;
-      test_sync <= 1'b0;
-      test_last <= 1'b0;
+      test_meta <= 1'b1;
+      test_sync <= 1'b1;
+      test_last <= 1'b1;
     end else begin
       en_meta   <= EN;
       test_meta <= TEST;
@@ -125,7 +127,9 @@ module horvan_ctrl #(
       test_request_next = 1'b0;
     end else begin
       // A TEST edge during a run is ignored, and TSEL 10 to 14 selects nothing.
-      if (test_rise && PD_N && mode != MEASURE && (TSEL <= 4'd9 || TSEL == 4'd15)) begin
+      // The branch runs with the synchronised EN high, so an edge that arrives
+      // with EN or a clock before it is kept alike.
+      if (test_rise && mode != MEASURE && (TSEL <= 4'd9 || TSEL == 4'd15)) begin
         test_request_next = 1'b1;
         first_meas_next   = (TSEL == 4'd15) ? 4'd0 : TSEL;
         run_all_next      = (TSEL == 4'd15);
@@ -357,7 +361,10 @@ module horvan_ctrl #(
         count    <= '0;
       end else if (phase == DECIDE_PHASE) begin
         decision <= CMPQ;
-        if (CMPQ && count != 8'd255)
+      end else if (phase == DECIDE_PHASE + 1) begin
+        // The count takes the captured decision a clock later, so that one
+        // flop alone samples CMPQ and the count always agrees with RUP and RDN.
+        if (decision && count != 8'd255)
           count <= count + 8'd1;
       end
     end

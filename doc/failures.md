@@ -77,3 +77,11 @@ A 54 kohm nulling resistor put a shelf in the loop gain and pushed the beta = 1 
 ## OTA bench void at slow
 
 The PH1 operating point diverged at slow, because with the reset open the summing nodes have only the bench's DC path and started too far from a solution. A nodeset at 0.6 V on the summing nodes and outputs fixes it, and the summing-node common mode now comes from the IRST operating point itself, as the real reset-then-hold sequence sets it.
+
+## Input tracked too slowly near mid-rail at slow
+
+At slow, dc8 read 1.54 LSB with 439 and 581 where 441.3 and 582.7 were due, and one of five mismatch samples read 2.02 LSB. A copy of the bench with the bottom plates saved showed the MSB plate still 4.5 mV short of a 0.5585 V input 2 ns before TOP opened, settling with a time constant near 22 ns, and X_P 0.59 mV away from X_N. The input passes two transmission gates in series, the sampler's input gate and each switch's CMBUS gate, and at 1.08 V and -20 C both devices of a gate sit at threshold near 0.55 V: a 1u/2u pair measured 74 kohm there and 3 kohm at 0.3 V. The sampler's input and CMBUS-to-VCM gates are now 12u/24u (4.8 kohm at 0.55 V), the CMBUS gates of the switches on capacitors 8 and 7 are four and two times the unit gate, and SMP and CMV are driven by kit buffers of size 4. The same case now leaves the plate 0.024 mV short and X_P 0.013 mV from X_N, and converts to 441 (ideal 441.17). dc8 at slow reads 0.42 LSB.
+
+## Timestep too small again after the sampler grew
+
+With the larger sampling gates, a scratch run at slow (0.31 V, then 0.5585 V) stopped with a timestep of 1e-21 s at 2.17 us, during a decision while the StrongARM was regenerating, the same signature as the earlier failure at a comparator decision. The circuit was healthy up to that point. A 1 Tohm shunt on every node (rshunt=1e12) let the same run finish, and so did abstol=1e-11, while maxord=2 and rseries did not. We kept the shunt, because it moves no figure: it adds 0.4 nA to the 68.9 nA of power-down current at fast, and it would discharge a floating top plate by 1.5 uV in a conversion.

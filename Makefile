@@ -9,7 +9,7 @@ corner_ss = slow
 corner_ff = fast
 signoff_corner = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 
-.PHONY: all rtl conv mct-tran mct-tran-gap2 inl test clean
+.PHONY: all rtl gds layout pex conv mct-tran mct-tran-gap2 crossings mismatch inl test clean
 
 all: rtl
 
@@ -25,14 +25,44 @@ mct-tran: rtl
 mct-tran-gap2: rtl
 	signoff sim signoff/horvan.toml mct_tran --corner tt --at bit=$(BIT) -D mct_deck=mct_tran_gap2 --out build/signoff/horvan.gap2
 
+# capacitor array: draw, check, extract
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+gds:
+	klayout -zz -r layout/cdac_array.py
+
+layout: gds
+	signoff run signoff/cdac_array.toml --only drc,lvs
+
+pex: gds
+	signoff extract signoff/cdac_array.toml cdac_array
+
+doc/cdac_array.png: layout/cdac_array.py
+	PNG=$@ klayout -zz -r layout/cdac_array.py
+
+# outside CI: the crossings beyond the sign-off corners, and dc8 on five
+# mismatch samples at slow and at fast; the datasheet records both
+crossings: rtl
+	signoff sim crossings/horvan_crossings.toml conv --at vin=0.31,0.6,0.89 --out build/crossings/conv
+	signoff sim crossings/horvan_crossings.toml comparator ota ota_wakeup --out build/crossings/blocks
+	signoff sim crossings/horvan_crossings.toml powerdown --corner fast_hot_low --out build/crossings/powerdown
+
+mismatch: rtl
+	signoff sim signoff/horvan.toml dc8 --corner slow,fast --samples 5 --out build/mismatch
+
 inl:
 	python3 scripts/inl.py $(or $(CODES),$(error CODES must name a file of test codes))
 
-test: rtl
+# the array is drawn from its script, because the GDS is never committed; the
+# reconstruction's unit tests, the array's sign-off and the converter's each run,
+# and any of them failing fails the target
+test: rtl gds
 	python3 -m unittest discover -s tests -p 'test_*.py'; unit=$$?; \
+	signoff run signoff/cdac_array.toml; array=$$?; \
 	signoff run signoff/horvan.toml; converter=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	test $$unit -eq 0 -a $$converter -eq 0
+	test $$unit -eq 0 -a $$array -eq 0 -a $$converter -eq 0
 
 clean:
 	rm -rf build spec

@@ -62,9 +62,13 @@ XCP1_1 AP BP1 cap_cmim w=2.6u l=2.6u
 XCP0_0 AP BP0 cap_cmim w=2.6u l=2.6u
 * termination: samples with the array, then sits at VCM on CMBUS
 XCTP AP CMBP cap_cmim w=2.6u l=2.6u
-* bridge 16/15 Cu: top plate on A, bottom plate on X, where parasitics do no harm
-* 2.687u square matches 16/15 of the unit with its edge capacitance
-XCBP AP XP cap_cmim w=2.69u l=2.69u
+* bridge: top plate on A, bottom plate on X, where parasitics do no harm
+* 2.58u (10.4 fF) rather than 16/15 Cu (11.3 fF), sized on the extracted array: the drawn
+* A node adds 4.4 fF of wiring to X in parallel with the bridge, and 41 fF to AVSS and the
+* substrate and 1.7 fF to the other side's A, which together weigh more. The schematic
+* alone therefore reads its LSB array about 9 % light and every MSB-array transition near
+* 2.3 LSB; simulate the converter on the extracted array.
+XCBP AP XP cap_cmim w=2.58u l=2.58u
 
 * N side
 * bit 8: 16 Cu on XN
@@ -124,9 +128,8 @@ XCN1_1 AN BN1 cap_cmim w=2.6u l=2.6u
 XCN0_0 AN BN0 cap_cmim w=2.6u l=2.6u
 * termination: samples with the array, then sits at VCM on CMBUS
 XCTN AN CMBN cap_cmim w=2.6u l=2.6u
-* bridge 16/15 Cu: top plate on A, bottom plate on X, where parasitics do no harm
-* 2.687u square matches 16/15 of the unit with its edge capacitance
-XCBN AN XN cap_cmim w=2.69u l=2.69u
+* bridge, sized as on the P side
+XCBN AN XN cap_cmim w=2.58u l=2.58u
 
 * dummies, both plates on AVSS: the ring around both sides (rows above and below,
 * the outer columns) and one inside each side (layout/cdac_array.py draws 48)

@@ -1,10 +1,9 @@
-Horvan OTA and integrator: open-loop gain, loop stability in PH1, PH2 and IRST, slew, offset and current
+Horvan OTA and integrator: open-loop gain, loop stability in PH1, PH2 and IRST, slew and current
 
 .include benches/sources.inc
 .include circuits/cdac_switch.spice
 .include circuits/ota.spice
 .include circuits/integrator.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * configuration levels (0 or 1) before and after each control's step time
 .param irst0=1 irst1=1 tirst=1u
@@ -133,58 +132,65 @@ itn 0 OFN dc 0 ac {idn}
 ccmpp OSP 0 10f
 ccmpn OSN 0 10f
 
-* DC point as the circuit sets it: the reset leaves each summing node at its output, and the
-* CMFB refresh leaves VC at the output common mode less VCM plus VR. The inductors carry these
-* at DC and are open from 100 Hz up. The summing nodes' common mode is held at the output
-* common mode (ecm from VCM) that the reset itself gives, because the unity-gain reset also has a
-* stable state with inputs and outputs at ground, which the operating point finds otherwise.
-.param ecm=0
+* DC point as the circuit sets it
+* In IRST the reset itself sets the summing nodes. With the reset open (PH1, PH2) the
+* summing nodes keep what the reset left: each at its output, with the common mode of the
+* IRST operating point (ecm from VCM). The inductors carry these at DC and are open from
+* 100 Hz up. The CMFB refresh leaves VC at the output common mode less VCM plus VR.
+.param ecm=0 rsum=1m laid=1e15
 bsp spdc 0 v = v(VCM) + ecm + 0.5*(v(OFP) - v(OFN))
 bsn sndc 0 v = v(VCM) + ecm - 0.5*(v(OFP) - v(OFN))
-lsp xcore.sp lspr 1e15
-rsp lspr spdc {rdc}
-lsn xcore.sn lsnr 1e15
-rsn lsnr sndc {rdc}
+lsp xcore.sp lspr {laid}
+rsp lspr spdc {rsum}
+lsn xcore.sn lsnr {laid}
+rsn lsnr sndc {rsum}
 bcm vcdc 0 v = 0.5*(v(OFP) + v(OFN)) - v(VCM) + v(xcore.xota.vr)
-lvc xcore.xota.vc lvcr 1e15
+lvc xcore.xota.vc lvcr {laid}
 rvc lvcr vcdc {rdc}
 
-* PH1 with the reset open fails to converge at slow without a starting point near VCM
-.nodeset v(xcore.sp)=0.6 v(xcore.sn)=0.6 v(OSP)=0.6 v(OSN)=0.6
+* start-up aid for the reset loop
+* The unity-gain reset also has a stable state with summing nodes and outputs at ground.
+* This aid pulls a summing node back only when it is more than 50 mV from VCM, so it
+* carries no current and adds no conductance at the working point. With it every operating
+* point here converges by gmin stepping at tt, slow and fast, with no transient fallback.
+.param gaid=10m
+vgp xcore.sp gpn 0
+bgp gpn 0 i = gaid*(max(v(gpn) - v(VCM) - 0.05, 0) + min(v(gpn) - v(VCM) + 0.05, 0))
+vgn xcore.sn gnn 0
+bgn gnn 0 i = gaid*(max(v(gnn) - v(VCM) - 0.05, 0) + min(v(gnn) - v(VCM) + 0.05, 0))
 
 .control
 set num_threads=1
-save OSP OSN OFP OFN VCM xcore.sp xcore.sn i(vtp) i(vtn) i(vamm)
+save OSP OSN OFP OFN VCM xcore.sp xcore.sn i(vtp) i(vtn) i(vgp) i(vgn) i(vamm)
 
-* output common mode and offset in reset, CMFB held in CK2
-* Until ecm matches the reset's own output common mode, the summing-node aids push current
-* through the reset switches into the outputs, which moves the IRST phase margin by degrees
-* at fast. A second pass leaves about 0.2 mV between them, a fraction of a degree.
-op
-let value = 0.5*(v(osp) + v(osn)) - v(vcm)
-set ecm = "$&value"
-alterparam ecm = $ecm
+* IRST operating point on the circuit's own reset, CMFB held in CK2
+alterparam rsum=1e15
 reset
 op
-let value = 0.5*(v(osp) + v(osn)) - v(vcm)
+let value = 0.5*(v(xcore.sp) + v(xcore.sn)) - v(vcm)
 set ecm = "$&value"
+let value = 0.5*(v(osp) + v(osn)) - v(vcm)
+set ocm = "$&value"
+let value = 1e9*(abs(i(vgp)) + abs(i(vgn)))
+set aid = "$&value"
 alterparam ecm = $ecm
-let value = 1000*(v(osp) - v(osn))
-set offset = "$&value"
 
 * configurations: 1 PH1, 0 IRST, 2 PH2
 foreach k 1 0 2
   if $k = 1
     alterparam irst0=0
     alterparam irst1=0
+    alterparam rsum=1m
   end
   if $k = 0
     alterparam irst0=1
     alterparam irst1=1
+    alterparam rsum=1e15
   end
   if $k = 2
     alterparam irst0=0
     alterparam irst1=0
+    alterparam rsum=1m
     alterparam top0=0
     alterparam top1=0
     alterparam sx0=1
@@ -205,9 +211,10 @@ foreach k 1 0 2
   let adb = db((v(osp) - v(osn))/(v(xcore.sn) - v(xcore.sp)))
   if $k = 2
     meas ac gain find adb at=100
-    meas ac gbw when adb=0 fall=1
+    meas ac a1m find adb at=1e6
     set gain = "$&gain"
-    let value = gbw/1e6
+    * gain-bandwidth product from the gain at 1 MHz, on the single-pole slope
+    let value = 10^(a1m/20)
     set gbw = "$&value"
   end
   set vplot = $curplot
@@ -265,46 +272,43 @@ foreach k 1 0 2
   alterparam idn=0
 end
 
-* slew and current from power-down with the DC aids open: TEN and reset, then
-* reset off, TOP off, bottom plates step, SX on
+* current and slew from power-down with the DC aids open: TEN with the reset closed,
+* then reset off, TOP off, bottom plates step, SX on
 alterparam rdc=1e15
+alterparam rsum=1e15
+alterparam laid=1n
+alterparam gaid=0
 alterparam ten0=0
 alterparam tten=50n
-alterparam irst0=0
-alterparam irst1=1
-alterparam tirst=50n
+alterparam irst0=1
+alterparam irst1=0
+alterparam tirst=2.25u
 alterparam top0=1
-alterparam top1=1
+alterparam top1=0
+alterparam ttop=2.33u
 alterparam sx0=0
-alterparam sx1=0
+alterparam sx1=1
+alterparam tsx=2.5u
+alterparam bstep=0.06
+alterparam tbot=2.41u
 alterparam clklo=0
 alterparam clkhi=1
 reset
-save OSP OSN i(vamm) TEN IRST SX
-tran 0.2n 3u 0 1n
+save OSP OSN i(vamm)
+tran 0.1n 2.95u 1.45u 1n
 let supply = i(vamm)
-meas tran iavg avg supply from=2.25u to=2.9167u
+meas tran iavg avg supply from=1.5u to=2.1667u
 let value = 1e6*iavg
 set current = "$&value"
-alterparam irst0=1
-alterparam irst1=0
-alterparam tirst=3u
-alterparam top1=0
-alterparam ttop=3.08u
-alterparam sx1=1
-alterparam tsx=3.25u
-alterparam bstep=0.06
-alterparam tbot=3.16u
-reset
-tran 0.1n 3.7u 2.9u 1n
+
 * slope between 20 % and 80 % of the differential step
 let vod = v(osp) - v(osn)
-meas tran vstart find vod at=3.24u
-meas tran vend find vod at=3.65u
+meas tran vstart find vod at=2.49u
+meas tran vend find vod at=2.9u
 let v20 = vstart + 0.2*(vend - vstart)
 let v80 = vstart + 0.8*(vend - vstart)
-meas tran t20 when vod=v20 cross=1 from=3.25u
-meas tran t80 when vod=v80 cross=1 from=3.25u
+meas tran t20 when vod=v20 cross=1 from=2.5u
+meas tran t80 when vod=v80 cross=1 from=2.5u
 let slew = 0.5e-6*abs(v80 - v20)/(t80 - t20)
 
 let pm = vector(3)
@@ -321,23 +325,27 @@ let cm[5] = $cm21
 let pmin = vecmin(pm)
 let cmin = vecmin(cm)
 
-echo "gain_db = $gain"
-echo "pm_irst_deg = $pm0"
-echo "pm_ph1_deg = $pm1"
-echo "pm_ph2_deg = $pm2"
-echo "phase_margin_deg = $&pmin"
-echo "cm_pm_irst_ck2_deg = $cm00"
-echo "cm_pm_irst_ck1_deg = $cm01"
-echo "cm_pm_ph1_ck2_deg = $cm10"
-echo "cm_pm_ph1_ck1_deg = $cm11"
-echo "cm_pm_ph2_ck2_deg = $cm20"
-echo "cm_pm_ph2_ck1_deg = $cm21"
-echo "cm_phase_margin_deg = $&cmin"
+* an IRST point that leans on the start-up aid is not the circuit's own, so it prints no rows
+let aid = $aid
+if aid < 1
+  echo "gain_db = $gain"
+  echo "pm_irst_deg = $pm0"
+  echo "pm_ph1_deg = $pm1"
+  echo "pm_ph2_deg = $pm2"
+  echo "phase_margin_deg = $&pmin"
+  echo "cm_pm_irst_ck2_deg = $cm00"
+  echo "cm_pm_irst_ck1_deg = $cm01"
+  echo "cm_pm_ph1_ck2_deg = $cm10"
+  echo "cm_pm_ph1_ck1_deg = $cm11"
+  echo "cm_pm_ph2_ck2_deg = $cm20"
+  echo "cm_pm_ph2_ck1_deg = $cm21"
+  echo "cm_phase_margin_deg = $&cmin"
+end
 echo "gbw_mhz = $gbw"
 echo "slew_v_per_us = $&slew"
-echo "offset_mv = $offset"
-let value = 1000*$ecm
+let value = 1000*$ocm
 echo "output_cm_error_mv = $&value"
+echo "aid_current_na = $&aid"
 echo "supply_current_ua = $current"
 .endc
 .end

@@ -4,9 +4,8 @@ Horvan OTA wake-up from TEN with no current, reset closed and the CMFB clock run
 .include circuits/cdac_switch.spice
 .include circuits/ota.spice
 .include circuits/integrator.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param tten=2u
+.param tten=1u
 
 * supplies, references and clock
 xsup AVDD DVDD bench_supply
@@ -52,19 +51,19 @@ ccmpn OSN 0 10f
 .control
 set num_threads=1
 save OSP OSN xint.xcore.xota.rs i(vamm) i(vvcm)
-tran 0.2n 10u 0 1n
+tran 0.2n 8u 0 1n
 linearize
 
 * power-down current of the OTA's supply and of VCM, before TEN rises
-meas tran ipd avg i(vamm) from=1.5u to=1.9u
-meas tran ivcm avg i(vvcm) from=1.5u to=1.9u
+meas tran ipd avg i(vamm) from=0.5u to=0.9u
+meas tran ivcm avg i(vvcm) from=0.5u to=0.9u
 
 * bias (the reference resistor's voltage) and output common mode, sampled 1 ns
 * before each rising CLK edge, as the comparator would read them
 let tclk = 83.3333e-9
 let dt = time[1] - time[0]
-let first = ceil(2e-6/tclk) + 1
-let last = floor(9.99e-6/tclk)
+let first = ceil(1e-6/tclk) + 1
+let last = floor(7.99e-6/tclk)
 let n = last - first + 1
 let bias = vector(n)
 let ocm = vector(n)
@@ -91,9 +90,9 @@ while k < n
   let k = k + 1
 end
 * a reset loop that ends away from VCM has not started; report the whole window
-let value = (settled - 2e-6)*1e6
+let value = (settled - 1e-6)*1e6
 if abs(cfin - 0.6) > 0.05
-  let value = 8
+  let value = 7
 end
 echo "settle_us = $&value"
 let value = 1000*(cfin - 0.6)

@@ -64,18 +64,37 @@ Each step has its own clock edge because the MSB transition is a 1/256 differenc
 
 ## OTA sizing
 
-The OTA is a two-stage Miller amplifier with an NMOS input pair (8/2.5 um, 20 um2 a device, with 0.3 um cascodes), PMOS loads partly steered by a switched-capacitor CMFB, and a beta-multiplier reference of 1 uA a branch on a kit rhigh resistor, with its own start-up and power-down. The CMFB capacitors (30 fF sense, 15 fF reference) refresh on a non-overlapping pair made from CLK by kit cells, from TEN on. While TEN is low the OTA draws only leakage, and switches hold its summing nodes and outputs at VCM. They let go only once the reference reports that it is up, because the integrator-reset loop at beta = 1 has a second stable state with every node at ground.
+The OTA is a two-stage Miller amplifier with an NMOS input pair (16/2.5 um in four fingers, 40 um2 a device, with 0.3 um cascodes) on a 6.6 uA tail, PMOS loads of which 60 % are fixed and 40 % are steered by a switched-capacitor CMFB, and a beta-multiplier reference of 0.8 uA a branch on a kit rhigh resistor, with its own start-up and power-down. The CMFB capacitors (30 fF sense, 15 fF reference) refresh on a non-overlapping pair made from CLK by kit cells, from TEN on. While TEN is low the OTA draws only leakage, and switches hold its summing nodes and outputs at VCM. They let go only once the reference reports that it is up, because the integrator-reset loop at beta = 1 has a second stable state with every node at ground.
 
-We sized it from the integrator equations of the reduced-code paper (Feitoza, Barragan, Gines and Mir, "Static linearity BIST for Vcm-based switching SAR ADCs using a reduced-code measurement technique", section III.A), with an 8-bit incremental converter (R = 8), a full scale of 16 converter LSB (xi = 16) and the integrator clocked at f_ck = 12 MHz / 16 = 750 kHz. In PH2 the summing node carries Cf, the 32 Cu array, CsR and the input gates, so beta = Cf / (Cf + Cx + CsR + Cin) = 85 / (85 + 340 + 5 + 120) = 0.15.
+We sized it from the integrator equations of the reduced-code paper (Feitoza, Barragan, Gines and Mir, "Static linearity BIST for Vcm-based switching SAR ADCs using a reduced-code measurement technique", section III.A), with an 8-bit incremental converter (R = 8), a full scale of 16 converter LSB (xi = 16) and the integrator clocked at f_ck = 12 MHz / 16 = 750 kHz. In PH2 the summing node carries Cf (84 fF), the 32 Cu array (338 fF), CsR (5 fF) and the input gates (about 180 fF, of which the pair's gate is 167 fF at tt), so beta = Cf / (Cf + Cx + CsR + Cin) = 0.14.
 
-| Quantity | Equation | Minimum | Designed for |
-|---|---|---|---|
-| DC gain | (1) A0 = 6.02 (R + 3) - 20 log(beta xi) | 58.6 dB | over 60 dB at every corner |
-| GBW | (2) f_ck (R + 3) ln 2 / pi = 1.82 MHz at beta = 1, divided by beta | 12.1 MHz | about 19 MHz with its PH2 load |
-| slew rate | (3) with beta GBW and the 0.3 V CsR step: (CsR/Cf) (VREFP - VREFN) 2 pi beta GBW | 0.45 V/us | tail current over Cc, 3.4 uA / 123 fF = 27 V/us |
-| phase margin | | 45 deg in PH1, PH2 and IRST | compensated at beta = 1 (IRST), where the margin is least |
+| Quantity | Equation | Minimum | tt | slow | fast |
+|---|---|---|---|---|---|
+| DC gain | (1) A0 = 6.02 (R + 3) - 20 log(beta xi) | 59.3 dB | 72.8 dB | 75.7 dB | 67.9 dB |
+| gain-bandwidth product, from the PH2 gain at 1 MHz | (2) f_ck (R + 3) ln 2 / pi = 1.82 MHz at beta = 1, divided by beta | 13.1 MHz | 33.4 MHz | 25.4 MHz | 46.3 MHz |
+| PH2 loop crossover | beta GBW | 1.82 MHz | 4.4 MHz | 3.7 MHz | 5.6 MHz |
+| slope of a 0.48 V output step, 20 to 80 % | (3) with beta GBW and the 0.3 V CsR step: (CsR/Cf) (VREFP - VREFN) 2 pi beta GBW | 0.45 V/us | 2.6 V/us | 2.1 V/us | 3.5 V/us |
+| phase margin, least of PH1, PH2 and IRST | | 45 deg | 67.0 deg | 69.5 deg | 61.1 deg |
+| CMFB phase margin, least of the three phases with the CMFB in CK1 and in CK2 | | 45 deg | 79.9 deg | 82.4 deg | 75.9 deg |
+| OTA and bias current in test mode | | | 24.8 uA | 14.4 uA | 46.1 uA |
 
-The gain needed care, because long NMOS devices in this kit have a low Early voltage (about 2.5 V at L = 2 um at tt). The mirrors use 0.5 um devices and the input pair has cascodes. A 19 kohm rhigh resistor in series with Cc puts the zero where the beta = 1 loop keeps its margin.
+The figures come from `signoff sim signoff/horvan.toml ota --corner tt`, and likewise at slow and fast. The devices that set them are these, with their operating points at tt:
+
+| Device | Size | At tt |
+|---|---|---|
+| input pair XM1, XM2 | 16/2.5 um, 4 fingers | 3.3 uA and 73 uS each |
+| tail XM0 | 8/1 um, 8 fingers | 6.6 uA |
+| fixed loads XM3A, XM4A | 4.6/4 um | 1.9 uA each |
+| CMFB loads XM3B, XM4B | 2/2 um | 1.4 uA each |
+| second stage XM5, XM6 over XM7, XM8 | 12/0.5 um over 5/0.5 um | 5.1 uA a side, gm 99 uS |
+| Miller capacitor Cc | cap_cmim, 14.4 um square | 313 fF |
+| nulling resistor Rz | rhigh, 0.5/7.5 um | 25 kohm (34 kohm at slow, 16 kohm at fast) |
+
+The step response is not slew-limited. In the first 20 ns of the step at slow the pair steers 55 % of its tail and XM5 still carries 0.7 uA, so the 20 to 80 % slope is the linear settling of the PH2 loop and follows its crossover. The second stage's own limit, its 5.1 uA into about 0.4 pF of Cc, Cf and comparator input, is 12 V/us at tt and 6 V/us at slow.
+
+The input pair sets the offset. Over the 10 fixed-seed samples of the ota_offset row at tt its standard deviation is 1.12 mV against the 1.5 mV limit, where the same seeds gave 1.59 mV with a 20 um2 pair. The pair's area costs phase in the beta = 1 loop, so with it we doubled the first stage's currents and made Cc 2.3 times larger. That keeps the gain-bandwidth product near its old value, and Rz places the zero where the IRST loop keeps 61 deg at fast. The fixed loads are mirrored from a 1.8 uA leg of 2 um2 so that their mismatch against the tail stays within what the CMFB's 40 % share can take up. Over the same samples the output common mode stays within 28 mV of VCM.
+
+The gain needed care, because long NMOS devices in this kit have a low Early voltage (about 2.5 V at L = 2 um at tt). The reference and the second-stage sinks use 0.5 um devices and the input pair has cascodes. The tail, the load bias and the CMFB devices share L = 1 um, so their ratios, and with them the first stage's current balance, hold at every corner.
 
 ## Power-down
 

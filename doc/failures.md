@@ -85,3 +85,31 @@ At slow, dc8 read 1.54 LSB with 439 and 581 where 441.3 and 582.7 were due, and 
 ## Timestep too small again after the sampler grew
 
 With the larger sampling gates, a scratch run at slow (0.31 V, then 0.5585 V) stopped with a timestep of 1e-21 s at 2.17 us, during a decision while the StrongARM was regenerating, the same signature as the earlier failure at a comparator decision. The circuit was healthy up to that point. A 1 Tohm shunt on every node (rshunt=1e12) let the same run finish, and so did abstol=1e-11, while maxord=2 and rseries did not. We kept the shunt, because it moves no figure: it adds 0.4 nA to the 68.9 nA of power-down current at fast, and it would discharge a floating top plate by 1.5 uV in a conversion.
+
+## LSB array heavy on the first drawn array
+
+The first extraction of the drawn array read every major-carrier transition of capacitors 4 to 8 near -1.1 LSB instead of +1 LSB, and array_linearity 2.5 to 2.9 LSB at every corner. The weights were right and the LSB array weighed about 14 % too much: the A top-plate stubs and spines faced X for 6.3 fF, which sits in parallel with the 16/15 Cu bridge, and the 41 fF from A to the substrate and the 3.3 fF between the two A nets did not make up for it. Shorter stubs and the two A spines 4 um apart brought the A-to-X wiring to 4.4 fF and A-to-A to 1.7 fF, and the bridge was sized on the extracted A node, 2.58 um square (10.4 fF) on both sides. The array bench now reads every transition within 0.04 LSB of 1 LSB at tt. The schematic array with this bridge and no wiring reads its LSB array about 9 % light, so every converter bench runs the extracted array.
+
+## Array bench read its weights before the plates settled
+
+With 1 kohm bottom-plate drives and a 3 ns hold, capacitor 8's transition was 0.11 LSB off. The bench now drives through 250 ohm and holds 4 ns, which agrees with a 20 ns hold within 1e-4 LSB.
+
+## Capacitor 4 off the centre row
+
+An early unit map placed capacitor 4's single unit one row above the centre, so a vertical gradient moved its weight. Every single unit (capacitors 0 and 4, the termination and the bridge) now sits on the centre row, where a vertical gradient leaves it alone and a horizontal one cancels between the P and N sides.
+
+## Dummy stubs shorted X to AVSS
+
+When the slot beside the X spine was narrowed, the rule that gave a dummy a stub only where the gap exceeded a pitch let dummies next to the slot grow stubs into the spine, which LVS reported as X shorted to AVSS and DRC as a TopMetal1 spacing error. A dummy now gets a stub only towards a plate exactly one pitch away.
+
+## OTA offset samples with no working point
+
+With the first-stage load bias drawn at 0.5 um2, 4 of the 10 fixed-seed offset samples latched with every node at ground in the integrator reset: in seed 5 the load-bias device ran 60 % away from the reference (1.32 uA against 0.82 uA), more than the 27 % share of the CMFB could absorb, so the first stage could not balance. The load-bias leg is now 2 um2 at the tail's 1 um length, and the CMFB steers 40 % of the load current. The input pair grew to 40 um2 a device, which brought the offset sigma over the same seeds from 1.59 mV to 1.12 mV.
+
+## OTA reset-loop margin fell with the larger pair
+
+The 40 um2 pair left 33 deg of phase margin in the beta = 1 reset loop at fast with the 9.5 um Miller capacitor, and the CMFB margin fell to 39 deg because a 1:1 mirror put its pole near the common-mode crossover. The first-stage currents were doubled, Cc grew to 14.4 um square with a 7.5 um rhigh nulling resistor, and the CMFB mirror diode runs at twice the share, giving 61 deg and 76 deg at fast.
+
+## OTA bench void at slow and fast
+
+The ota bench's common-mode solve divided by almost zero at fast, because at both trial values the summing-node aid overpowered a saturated OTA, and the operating point landed in the state with every node at ground. At slow the transient stopped at its first step because 1e15 H aid inductors stayed in the circuit, and the PH2 gain never fell to 0 dB, so the GBW measure failed. The reset operating point is now the circuit's own with a dead-zone start-up aid that the bench checks to carry under 1 nA, the aid inductors are 1 nH in the transient, and GBW is read from the gain at 1 MHz.

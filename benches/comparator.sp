@@ -1,8 +1,7 @@
-Horvan comparator trip point with the latch preset to 0 and to 1
+Horvan comparator trip point, latch memory and regeneration time
 
 .include benches/sources.inc
 .include circuits/comparator.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tclk = 83.3333n
 .param tfirst = 100n
@@ -52,7 +51,7 @@ cwqb QB 0 5f
 
 .control
 set num_threads=1
-save Q
+save Q CMPCK DVDD
 
 * halve the search interval 11 times, down to 31 uV
 * Keep the 50 ps step limit. With 0.5 ns steps the fast corner showed a false
@@ -88,11 +87,77 @@ if inside
   let trip0 = 1000*($lo0 + $hi0)/2
   let trip1 = 1000*($lo1 + $hi1)/2
   let difference = abs(trip0 - trip1)
+  let offset = (trip0 + trip1)/2
   echo "trip_preset0_mv = $&trip0"
   echo "trip_preset1_mv = $&trip1"
   echo "trip_difference_mv = $&difference"
+  echo "offset_mv = $&offset"
 else
   echo trip point outside the search range
 end
+
+* preset-0 trip point down to 31 nV
+* The runs stop after the first read. Their stimulus up to there is the search's,
+* so the 31 uV interval found above still holds the trip point.
+* Vectors that must outlive the runs below are made in the const plot.
+setplot const
+let lo = $lo0
+let hi = $hi0
+let mid = 0
+let trip = 0
+let clock_level = 0
+let q_level = 0
+let resolve_large = 0
+let resolve_small = 0
+let resolve_tiny = 0
+repeat 10
+  let mid = (lo + hi)/2
+  alter vcen0 dc = mid
+  tran 0.5n 225n 0 0.05n
+  linearize
+  let q0 = v(q)[floor((100n + 83.3333n + 38n)/0.5n)]
+  if q0 gt 0.5
+    let lo = mid
+  else
+    let hi = mid
+  end
+end
+let trip = (lo + hi)/2
+
+* regeneration: Q from 0 to 90 % after the CMPCK edge, 1 mV, 10 uV and 0.1 uV past the trip point
+alter vcen0 dc = trip - 1e-3
+tran 0.5n 225n 0 0.05n
+meas tran dvdd_level find v(dvdd) at=150n
+let clock_level = dvdd_level/2
+let q_level = 0.9*dvdd_level
+meas tran clock_edge when v(cmpck)=$&clock_level rise=2
+meas tran q_edge when v(q)=$&q_level rise=1 from=150n
+let resolve_large = q_edge - clock_edge
+
+alter vcen0 dc = trip - 1e-5
+tran 0.5n 225n 0 0.05n
+meas tran clock_edge when v(cmpck)=$&clock_level rise=2
+meas tran q_edge when v(q)=$&q_level rise=1 from=150n
+let resolve_small = q_edge - clock_edge
+
+alter vcen0 dc = trip - 1e-7
+tran 0.5n 225n 0 0.05n
+meas tran clock_edge when v(cmpck)=$&clock_level rise=2
+meas tran q_edge when v(q)=$&q_level rise=1 from=150n
+let resolve_tiny = q_edge - clock_edge
+
+* In the converter the logic takes Q on the falling CLK edge, 40.2 ns after CMPCK rises
+* at the comparator at slow, because CMPCK comes through the logic and its buffer.
+let tau = (resolve_tiny - resolve_small)/ln(100)
+let unresolved = log10(1e-7) - (40n - resolve_tiny)/(tau*ln(10))
+let resolve_1mv = resolve_large/1n
+let resolve_10uv = resolve_small/1n
+let resolve_100nv = resolve_tiny/1n
+let tau_ps = tau/1p
+echo "resolve_1mv_ns = $&resolve_1mv"
+echo "resolve_10uv_ns = $&resolve_10uv"
+echo "resolve_100nv_ns = $&resolve_100nv"
+echo "regeneration_tau_ps = $&tau_ps"
+echo "unresolved_input_log10_v = $&unresolved"
 .endc
 .end

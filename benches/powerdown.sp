@@ -15,7 +15,9 @@ vsampler avdd avdd_sampler 0
 vswitch avdd avdd_switch 0
 vcomparator avdd avdd_comparator 0
 vintegrator avdd avdd_integrator 0
-.model horvan_ctrl_model d_cosim delay=200p simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
+* the logic's outputs follow its inputs by 1 ns; with less, d_cosim cut the analog
+* step back to each output time and the step collapsed on some mismatch samples
+.model horvan_ctrl_model d_cosim delay=1n simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 
 * EN never rises; the clock keeps running
 .param enable_at=1

@@ -113,3 +113,7 @@ The 40 um2 pair left 33 deg of phase margin in the beta = 1 reset loop at fast w
 ## OTA bench void at slow and fast
 
 The ota bench's common-mode solve divided by almost zero at fast, because at both trial values the summing-node aid overpowered a saturated OTA, and the operating point landed in the state with every node at ground. At slow the transient stopped at its first step because 1e15 H aid inductors stayed in the circuit, and the PH2 gain never fell to 0 dB, so the GBW measure failed. The reset operating point is now the circuit's own with a dead-zone start-up aid that the bench checks to carry under 1 nA, the aid inductors are 1 nH in the transient, and GBW is read from the gain at 1 MHz.
+
+## Timestep too small on mismatch samples
+
+Two of the five mismatch samples of dc8 at slow stopped with a timestep of 6e-21 s, and with the extracted array the nominal run at slow and one sample at fast did too. The log gave no trouble node, so the step was not cut by a Newton failure. A copy that saved every node up to the failure at fast showed nothing analog moving: it came 1 ns after a rising clock edge, when the clock reached the logic through its input bridge. The logic runs in Icarus under d_cosim, which cannot take back a time step. When the logic answers an input with an output due more than its delay parameter before the analog time point, d_cosim cuts the analog step back to that output with a temporary breakpoint, and that cut sometimes left a step below the minimum. A 1 fF cap on the comparator's inner stack nodes and a tighter abstol each cleared one case and moved the failure to another. With the logic's output delay at 1 ns instead of 200 ps, outputs are placed directly and the failing cases ran to the end. The 1 ns is a plausible clock-to-output delay for the logic and its output buffers, and every control moves by the same amount.

@@ -16,13 +16,13 @@ all: rtl
 rtl:
 	$(MAKE) -C rtl
 
-conv: rtl
+conv: rtl gds
 	signoff sim signoff/horvan.toml conv --corner $(signoff_corner) --at vin=$(VIN)
 
-mct-tran: rtl
+mct-tran: rtl gds
 	signoff sim signoff/horvan.toml mct_tran --corner tt --at bit=$(BIT)
 
-mct-tran-gap2: rtl
+mct-tran-gap2: rtl gds
 	signoff sim signoff/horvan.toml mct_tran --corner tt --at bit=$(BIT) -D mct_deck=mct_tran_gap2 --out build/signoff/horvan.gap2
 
 # capacitor array: draw, check, extract
@@ -43,12 +43,12 @@ doc/cdac_array.png: layout/cdac_array.py
 
 # outside CI: the crossings beyond the sign-off corners, and dc8 on five
 # mismatch samples at slow and at fast; the datasheet records both
-crossings: rtl
+crossings: rtl gds
 	signoff sim crossings/horvan_crossings.toml conv --at vin=0.31,0.6,0.89 --out build/crossings/conv
 	signoff sim crossings/horvan_crossings.toml comparator ota ota_wakeup --out build/crossings/blocks
 	signoff sim crossings/horvan_crossings.toml powerdown --corner fast_hot_low --out build/crossings/powerdown
 
-mismatch: rtl
+mismatch: rtl gds
 	signoff sim signoff/horvan.toml dc8 --corner slow,fast --samples 5 --out build/mismatch
 
 inl:

@@ -117,3 +117,7 @@ The ota bench's common-mode solve divided by almost zero at fast, because at bot
 ## Timestep too small on mismatch samples
 
 Two of the five mismatch samples of dc8 at slow stopped with a timestep of 6e-21 s, and with the extracted array the nominal run at slow and one sample at fast did too. The log gave no trouble node, so the step was not cut by a Newton failure. A copy that saved every node up to the failure at fast showed nothing analog moving: it came 1 ns after a rising clock edge, when the clock reached the logic through its input bridge. The logic runs in Icarus under d_cosim, which cannot take back a time step. When the logic answers an input with an output due more than its delay parameter before the analog time point, d_cosim cuts the analog step back to that output with a temporary breakpoint, and that cut sometimes left a step below the minimum. A 1 fF cap on the comparator's inner stack nodes and a tighter abstol each cleared one case and moved the failure to another. With the logic's output delay at 1 ns instead of 200 ps, outputs are placed directly and the failing cases ran to the end. The 1 ns is a plausible clock-to-output delay for the logic and its output buffers, and every control moves by the same amount.
+
+## Crossings run on the schematic array
+
+The first run of the crossings read 2.4 to 3.4 LSB of code error at 0.31 and 0.89 V at the three crossings with a 1.08 V supply and either 85 C or bcs passives, where the sign-off corners read under 0.6 LSB. The sampled plates had settled to 0.01 mV, and on X the steps of capacitors 3 to 0 came out about 8 % short of half the step before, the signature of the schematic array, whose bridge is sized for the drawn A node. The crossings configuration had no layout entry for the array. With the extracted array, as in the sign-off configuration, every crossing reads within 0.57 LSB.

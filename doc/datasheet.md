@@ -2,7 +2,7 @@
 
 Horvan is a 10-bit, 1 MS/s differential SAR ADC with Vcm-based switching, for IHP SG13G2. Its input spans ±0.6 V differential around a 0.6 V common mode, so 1 LSB is 1.172 mV differential. The converter also contains its own static-linearity test: one pin starts ten reduced-code measurements, which a script turns into DNL and INL for every code.
 
-Every figure here comes from the schematic with estimated wire loads, run in ngspice 45 on the kit's models through `signoff sim`; the command is given with each table. Nothing is drawn or extracted yet.
+Every figure here was run in ngspice 45 on the kit's models through `signoff sim` or `signoff run`, and the command is given with each table. The capacitor array is drawn (layout/cdac_array.py) and every converter bench simulates it as extracted by the sign-off's Magic extraction, with capacitance only. The other blocks are simulated from their schematics.
 
 ## Ports
 
@@ -62,6 +62,24 @@ A decision of 1 means that positive charge has built up on the P side. It is cou
 
 Each step has its own clock edge because the MSB transition is a 1/256 difference of two charges of 16 Cu times 0.3 V, so a pattern that moves while SX or TOP still conducts costs several LSB. The logic can be built with two clocks between the steps (STEP_GAP = 2) to check that the result does not depend on the spacing.
 
+## Capacitor array
+
+Each side holds 16, 8, 4, 2 and 1 Cu on X (capacitors 8 to 4), 8, 4, 2 and 1 Cu on A (capacitors 3 to 0), a 1 Cu termination on A and the bridge between A and X. The unit is a 2.6 um square MIM capacitor. Both sides sit in a 7 by 7 grid each, with every capacitor of two or more units placed point-symmetric about its side's centre and the single units (capacitors 0 and 4, the termination and the bridge) on the centre row, so that a linear gradient in either direction leaves every weight unchanged. The sides are mirrored about the array's axis with their A and X routing alike, and a ring of 48 dummies surrounds them. The layout is 14,503 um2.
+
+![Capacitor array layout](cdac_array.png)
+
+The bridge is not 16/15 Cu. The drawn A node carries 41 fF to ground and the substrate, 1.7 fF to the other side's A and 4.4 fF to X, which sits in parallel with the bridge, so the bridge was sized on the extracted netlist at 2.58 um square (10.4 fF). The schematic with this bridge and no wiring reads its LSB array about 9 % light, which is why the converter benches use the extracted array.
+
+The array bench (`signoff run signoff/cdac_array.toml`) steps each capacitor's bottom plates on the extracted array, loaded by the top-plate gates, the comparator's input mux and SX as in the converter, and turns the weights into transition levels with the same function as the reconstruction script.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| largest transition-level error after offset and gain (max_error_lsb, limit 2 LSB) | 0.068 | 0.119 | 0.108 |
+| major-carrier transitions of capacitors 0 to 3 (LSB) | 0.977 to 1.011 | 0.974 to 1.005 | 0.980 to 1.018 |
+| major-carrier transitions of capacitors 4 to 8 (LSB) | 1.001 to 1.040 | 1.080 to 1.116 | 0.910 to 0.952 |
+
+The spread of the MSB-array transitions over the corners follows the MIM capacitance corner against the fixed wiring on A. The test mode measures the MSB transition at 1.065 LSB at tt (`make mct-tran`), within 0.03 LSB of the array bench's 1.040 LSB.
+
 ## OTA sizing
 
 The OTA is a two-stage Miller amplifier with an NMOS input pair (16/2.5 um in four fingers, 40 um2 a device, with 0.3 um cascodes) on a 6.6 uA tail, PMOS loads of which 60 % are fixed and 40 % are steered by a switched-capacitor CMFB, and a beta-multiplier reference of 0.8 uA a branch on a kit rhigh resistor, with its own start-up and power-down. The CMFB capacitors (30 fF sense, 15 fF reference) refresh on a non-overlapping pair made from CLK by kit cells, from TEN on. While TEN is low the OTA draws only leakage, and switches hold its summing nodes and outputs at VCM. They let go only once the reference reports that it is up, because the integrator-reset loop at beta = 1 has a second stable state with every node at ground.
@@ -104,27 +122,57 @@ The table comes from one transient at the fast corner (ff, 1.32 V, 85 C) with EN
 
 | Pin or block | Current (nA) |
 |---|---|
-| AVDD: sampler | 0.43 |
-| AVDD: bottom-plate switches (18) | 34.9 |
-| AVDD: comparator | 4.37 |
-| AVDD: integrator and OTA | 27.0 |
+| AVDD: sampler | 0.98 |
+| AVDD: bottom-plate switches (18) | 35.3 |
+| AVDD: comparator | 4.41 |
+| AVDD: integrator and OTA | 26.6 |
 | VREFP | 0.13 |
 | VREFN | 0.002 |
-| VCM | 1.41 |
-| total | 68.2 |
+| VCM | 1.32 |
+| total | 68.7 |
 
-The limit is 500 nA. With DVDD at 1.08 V and AVDD at 1.32 V, the widest split the supply ranges allow, the total is 70.7 nA (`--at dvdd=1.08`).
+The limit is 500 nA. With DVDD at 1.08 V and AVDD at 1.32 V, the widest split the supply ranges allow, the total is 71.4 nA (`--at dvdd=1.08`). Both figures come from the run of `make test` on a clean clone of commit d48b237.
+
+## Crossings and mismatch
+
+The sign-off corners pair process, supply, temperature and passives one way. We also ran the shortest bench of each block at the crossings that the specification's ranges allow, outside CI, with `make crossings` (configuration crossings/horvan_crossings.toml, extracted array). conv converts 0.31, 0.6 and 0.89 V once after enable and gives the largest code error of the three.
+
+| Crossing | Process, supply, temperature, passives | conv, largest error (LSB) | comparator memory (mV) | OTA gain (dB) | OTA phase margin (deg) | CMFB phase margin (deg) | OTA start-up (us) |
+|---|---|---|---|---|---|---|---|
+| slow_hot | ss, 1.08 V, 85 C, wcs | 0.5 | 0.03 | 68.8 | 72.1 | 81.6 | 0.92 |
+| fast_cold | ff, 1.32 V, -20 C, bcs | 0.57 | 0.03 | 74.1 | 57.2 | 77.4 | 0.83 |
+| fast_hot_low | ff, 1.08 V, 85 C, bcs | 0.5 | 0.03 | 66.4 | 59.1 | 75.3 | 0.83 |
+| slow_bcs | ss, 1.08 V, -20 C, bcs | 0.5 | 0.00 | 74.2 | 53.1 | 73.2 | 0.92 |
+| fast_wcs | ff, 1.32 V, 85 C, wcs | 0.57 | 0.03 | 61.7 | 75.1 | 86.4 | 0.83 |
+
+Every row that these benches judge holds at every crossing. The power-down current at the fast, hot, low-supply crossing is 61.2 nA (`signoff sim crossings/horvan_crossings.toml powerdown --corner fast_hot_low`), against 500 nA.
+
+Mismatch was run on dc8 with five fixed-seed samples at slow and at fast (`make mismatch`, extracted array). The largest error after offset and gain are removed:
+
+| Corner | Nominal | Five samples |
+|---|---|---|
+| slow | 0.46 | 0.39 to 0.49 |
+| fast | 0.31 | 0.31 to 0.46 |
+
+On the schematic array, before the array was drawn, the same run gave 0.39 to 0.89 LSB at slow and 0.39 to 1.11 LSB at fast (see the design review, D1). The comparator's offset over ten fixed-seed samples at tt has a standard deviation of 2.53 mV (`signoff sim signoff/horvan.toml comparator --corner tt --samples 10`); the comparator bench prints it as offset_mv with no row.
 
 ## Measured figures
 
-The README holds the table of every row with its limit and its figure at each corner. The block figures that no row bounds are these, from the same runs:
+The README holds the table of every row with its limit and its figure at each corner. The block figures that no row bounds are these, from the run of `make test` on a clean clone of commit d48b237 unless the last column names another run:
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| OTA unity-gain frequency with its PH2 load | 18.3 MHz | 15.0 MHz | 28.0 MHz | `signoff sim signoff/horvan.toml ota` |
-| OTA slope of a 0.48 V output step, 20 to 80 % | 3.5 V/us | 2.0 V/us | 5.8 V/us | same |
-| OTA and bias current in test mode | 18.1 uA | 9.1 uA | 37.2 uA | same |
-| comparator current at 12 MHz, Q toggling every cycle | 3.2 uA | 3.0 uA | 3.5 uA | a block deck of the comparator alone, not kept in the repository |
-| comparator decision time at slow for 0.3 mV, CMPCK to Q | | 3.2 to 3.8 ns | | same |
+| OTA gain-bandwidth product, from the PH2 gain at 1 MHz | 33.4 MHz | 25.4 MHz | 46.3 MHz | `signoff sim signoff/horvan.toml ota` |
+| OTA slope of a 0.48 V output step, 20 to 80 % | 2.6 V/us | 2.1 V/us | 3.5 V/us | same |
+| OTA and bias current in test mode | 24.8 uA | 14.4 uA | 46.1 uA | same |
+| comparator resolve time, CMPCK to 90 % of Q, for 1 mV | 2.4 ns | 4.2 ns | 1.8 ns | `signoff sim signoff/horvan.toml comparator` |
+| the same for 0.1 uV | 2.9 ns | 5.2 ns | 2.2 ns | same |
+| comparator regeneration time constant | 51 ps | 99 ps | 39 ps | same |
+| comparator offset, sigma of 10 fixed-seed samples | 2.53 mV | | | `signoff sim signoff/horvan.toml comparator --corner tt --samples 10` |
+| trip-point shift when capacitor 8 switches (kick on the floating array) | 0.22 mV | -0.22 mV | | `signoff sim signoff/horvan.toml comparator_kick --corner tt,slow` |
+| MSB transition in test mode (mct_tran) | 1.065 LSB | 1.142 LSB | 0.975 LSB | `make mct-tran` at each corner |
+| MSB transition of the array bench | 1.040 LSB | 1.116 LSB | 0.952 LSB | `signoff run signoff/cdac_array.toml` |
 
-At fast, 85 C, the comparator's input pair leaks into X through its gates: about 0.25 nA a side at 0.6 V while it evaluates, 2.3 nA on a side at 0.9 V, and 0.05 nA in reset. Most of it is common to both sides near balance, and the conversion rows hold at fast, but it is above the 20 pA budget of the plan. The comparator's noise has not been estimated from .noise yet.
+Q is captured on the falling clock edge, 41 ns after CMPCK rises. Extrapolating the regeneration at slow, any input above about 1e-159 V has resolved by then, so the flops that read Q on that edge (UP, DN, the code bit and, in test mode, the one decision flop that the count follows) see a settled level. The kick shift is a code-dependent offset of about 0.19 LSB that the test mode cannot see, because it reads the integrator, and it is still open (signoff/pending).
+
+At fast, 85 C, the comparator's input pair leaks into X through its gates: about 0.25 nA a side at 0.6 V while it evaluates, 2.3 nA on a side at 0.9 V, and 0.05 nA in reset. Most of it is common to both sides near balance, and the conversion rows hold at fast, but it is above the 20 pA budget of the plan, and its cost in LSB has not been measured yet. The comparator's noise has not been estimated from .noise yet.

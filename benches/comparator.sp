@@ -107,9 +107,6 @@ let mid = 0
 let trip = 0
 let clock_level = 0
 let q_level = 0
-let resolve_large = 0
-let resolve_small = 0
-let resolve_tiny = 0
 repeat 10
   let mid = (lo + hi)/2
   alter vcen0 dc = mid
@@ -125,26 +122,25 @@ end
 let trip = (lo + hi)/2
 
 * regeneration: Q from 0 to 90 % after the CMPCK edge, 1 mV, 10 uV and 0.1 uV past the trip point
-alter vcen0 dc = trip - 1e-3
-tran 0.5n 225n 0 0.05n
-meas tran dvdd_level find v(dvdd) at=150n
-let clock_level = dvdd_level/2
-let q_level = 0.9*dvdd_level
-meas tran clock_edge when v(cmpck)=$&clock_level rise=2
-meas tran q_edge when v(q)=$&q_level rise=1 from=150n
-let resolve_large = q_edge - clock_edge
-
-alter vcen0 dc = trip - 1e-5
-tran 0.5n 225n 0 0.05n
-meas tran clock_edge when v(cmpck)=$&clock_level rise=2
-meas tran q_edge when v(q)=$&q_level rise=1 from=150n
-let resolve_small = q_edge - clock_edge
-
-alter vcen0 dc = trip - 1e-7
-tran 0.5n 225n 0 0.05n
-meas tran clock_edge when v(cmpck)=$&clock_level rise=2
-meas tran q_edge when v(q)=$&q_level rise=1 from=150n
-let resolve_tiny = q_edge - clock_edge
+setplot const
+let overdrive = vector(3)
+let overdrive[0] = 1e-3
+let overdrive[1] = 1e-5
+let overdrive[2] = 1e-7
+let resolve = vector(3)
+foreach k 0 1 2
+  alter vcen0 dc = trip - overdrive[$k]
+  tran 0.5n 225n 0 0.05n
+  meas tran dvdd_level find v(dvdd) at=150n
+  let clock_level = dvdd_level/2
+  let q_level = 0.9*dvdd_level
+  meas tran clock_edge when v(cmpck)=$&clock_level rise=2
+  meas tran q_edge when v(q)=$&q_level rise=1 from=150n
+  let resolve[$k] = q_edge - clock_edge
+end
+let resolve_large = resolve[0]
+let resolve_small = resolve[1]
+let resolve_tiny = resolve[2]
 
 * In the converter the logic takes Q on the falling CLK edge, 40.2 ns after CMPCK rises
 * at the comparator at slow, because CMPCK comes through the logic and its buffer.

@@ -255,7 +255,7 @@ saved. Unless a row names another run, "where it stands" quotes the run of
      - Up to ten flops captured the comparator's Q on one edge.
      - medium
      - In test mode one flop captures Q and the count follows it. In
-       conversion mode Q is read 41 ns after the decision starts.
+       conversion mode Q is read about 40 ns after the decision starts.
      - The comparator bench prints the resolve time at slow: 4.2 ns for 1 mV, 4.7 ns for 10 uV and 5.2 ns for 0.1 uV after CMPCK rises, with a regeneration time constant of 99 ps. Q is read 41 ns after the edge. Extrapolating the regeneration, an input above about 1e-159 V has resolved by then, far below the comparator's noise, so the flops that read Q on that edge see a settled level (``signoff sim signoff/horvan.toml comparator --corner slow``).
    * - D13
      - The wakeup bench raised EN on the best clock phase.

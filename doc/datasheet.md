@@ -173,6 +173,6 @@ The README holds the table of every row with its limit and its figure at each co
 | MSB transition in test mode (mct_tran) | 1.065 LSB | 1.142 LSB | 0.975 LSB | `make mct-tran` at each corner |
 | MSB transition of the array bench | 1.040 LSB | 1.116 LSB | 0.952 LSB | `signoff run signoff/cdac_array.toml` |
 
-Q is captured on the falling clock edge, 41 ns after CMPCK rises. Extrapolating the regeneration at slow, any input above about 1e-159 V has resolved by then, so the flops that read Q on that edge (UP, DN, the code bit and, in test mode, the one decision flop that the count follows) see a settled level. The kick shift is a code-dependent offset of about 0.19 LSB that the test mode cannot see, because it reads the integrator, and it is still open (signoff/pending).
+Q is captured on the falling clock edge, about 40 ns after CMPCK rises at the comparator. Extrapolating the regeneration at slow, any input above about 1e-159 V has resolved by then, so the flops that read Q on that edge (UP, DN, the code bit and, in test mode, the one decision flop that the count follows) see a settled level. The kick shift is a code-dependent offset of about 0.19 LSB that the test mode cannot see, because it reads the integrator, and it is still open (signoff/pending).
 
 At fast, 85 C, the comparator's input pair leaks into X through its gates: about 0.25 nA a side at 0.6 V while it evaluates, 2.3 nA on a side at 0.9 V, and 0.05 nA in reset. Most of it is common to both sides near balance, and the conversion rows hold at fast, but it is above the 20 pA budget of the plan, and its cost in LSB has not been measured yet. The comparator's noise has not been estimated from .noise yet.

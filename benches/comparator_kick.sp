@@ -5,6 +5,7 @@ Horvan comparator kick on the floating array
 .include circuits/cdac_switch.spice
 .include circuits/cdac_array.spice
 .include circuits/comparator.spice
+.include benches/floating_x.inc
 
 * supplies and references
 xsup AVDD DVDD bench_supply
@@ -35,43 +36,31 @@ bup8 up8in 0 v = v(step)*v(pattern)
 XBUP8 up8 up8in DVDD 0 sg13g2_buf_1
 XBDN8 dn8 0 DVDD 0 sg13g2_buf_1
 
-* comparator clock at 45 ns, array leg selected
-vck ck_src 0 pwl(0 0 45n 0 45.5n {dvdd})
+* comparator clock 41.7 ns after the capacitor moved, as in the converter; at slow X
+* still settles with a time constant near 5 ns, so an earlier edge reads settling as kick
+vck ck_src 0 pwl(0 0 56.7n 0 57.2n {dvdd})
 rck ck_src ckin 100
 XBCK cmpck ckin DVDD 0 sg13g2_buf_2
 XBSEL cmpsel 0 DVDD 0 sg13g2_buf_1
 XISEL cmpselb cmpsel DVDD 0 sg13g2_inv_1
 
-* sampler, switches and array as in the converter; capacitors 7 to 0 stay on CMBUS
-XSAMPLE VINP VINN cmbp cmbn xp ap xn an VCM smp smpb cmv cmvb top topb AVDD 0 sampler
-XSWP0 bp0 0 0 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP1 bp1 0 0 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP2 bp2 0 0 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP3 bp3 0 0 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP4 bp4 0 0 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP5 bp5 0 0 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP6 bp6 0 0 cmbp VREFP VREFN AVDD 0 cdac_switch
-XSWP7 bp7 0 0 cmbp VREFP VREFN AVDD 0 cdac_switch units=2
-XSWP8 bp8 up8 dn8 cmbp VREFP VREFN AVDD 0 cdac_switch units=4
-XSWN0 bn0 0 0 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN1 bn1 0 0 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN2 bn2 0 0 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN3 bn3 0 0 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN4 bn4 0 0 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN5 bn5 0 0 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN6 bn6 0 0 cmbn VREFP VREFN AVDD 0 cdac_switch
-XSWN7 bn7 0 0 cmbn VREFP VREFN AVDD 0 cdac_switch units=2
-XSWN8 bn8 dn8 up8 cmbn VREFP VREFN AVDD 0 cdac_switch units=4
-XARRAY xp ap xn an bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cmbp cmbn 0 cdac_array
-
-* integrator's SX gates on X, open, with the OTA side held at VCM
-XSXPN xp 0 VCM 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSXPP xp AVDD VCM AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XSXNN xn 0 VCM 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSXNP xn AVDD VCM AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
-XCMP xp xn VCM VCM cmpsel cmpselb cmpck Q QB AVDD 0 comparator
-XLQ QL Q DVDD 0 sg13g2_buf_1
+* capacitors 7 to 0 stay on CMBUS
+vup0 up0 0 0
+vdn0 dn0 0 0
+vup1 up1 0 0
+vdn1 dn1 0 0
+vup2 up2 0 0
+vdn2 dn2 0 0
+vup3 up3 0 0
+vdn3 dn3 0 0
+vup4 up4 0 0
+vdn4 dn4 0 0
+vup5 up5 0 0
+vdn5 dn5 0 0
+vup6 up6 0 0
+vdn6 dn6 0 0
+vup7 up7 0 0
+vdn7 dn7 0 0
 
 .control
 set num_threads=1
@@ -96,14 +85,14 @@ foreach state 0 1
   let start = 0.3*$state
   alter vpattern dc = $state
   alter vdiff dc = start
-  tran 0.05n 60n 0 0.05n
-  meas tran xp_level find v(xp) at=44.9n
-  meas tran xn_level find v(xn) at=44.9n
+  tran 0.05n 77n 0 0.05n
+  meas tran xp_level find v(xp) at=56.6n
+  meas tran xn_level find v(xn) at=56.6n
   let residue = xp_level - xn_level
   alter vdiff dc = start + 1e-3
-  tran 0.05n 60n 0 0.05n
-  meas tran xp_level find v(xp) at=44.9n
-  meas tran xn_level find v(xn) at=44.9n
+  tran 0.05n 77n 0 0.05n
+  meas tran xp_level find v(xp) at=56.6n
+  meas tran xn_level find v(xn) at=56.6n
   let slope = (xp_level - xn_level - residue)/1e-3
   let mid = start - residue/slope
   let lo = mid - 2.5e-3
@@ -113,10 +102,10 @@ foreach state 0 1
   repeat 8
     let mid = (lo + hi)/2
     alter vdiff dc = mid
-    tran 0.05n 60n 0 0.05n
-    meas tran q_level find v(q) at=58n
-    meas tran xp_level find v(xp) at=44.9n
-    meas tran xn_level find v(xn) at=44.9n
+    tran 0.05n 77n 0 0.05n
+    meas tran q_level find v(q) at=76.7n
+    meas tran xp_level find v(xp) at=56.6n
+    meas tran xn_level find v(xn) at=56.6n
     let residue = xp_level - xn_level
     if q_level gt 0.5
       let hi = mid

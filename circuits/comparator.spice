@@ -91,4 +91,21 @@ CWGP GP AVSS 2f
 CWGN GN AVSS 2f
 CWOP OP AVSS 1f
 CWON ON AVSS 1f
+
+* kick neutralisation
+* When the tail turns on, the pair's gates draw about 15 fC from X at tt (X falls some 30 mV
+* common mode); the array's P and N bottom plates give it back through unlike switches, so a
+* moved capacitor turned part of it into a code-dependent decision shift of 0.22 mV. NK rises
+* two inverter delays after CMPCK, as TAIL falls, and returns over half of that charge to
+* each gate through a small MIM cap. MIM, because NK sits at 0 V under X in power-down.
+* The off device of each inverter in power-down is stacked, twice as wide to keep its speed.
+* 2.2 um square (about 7.5 fF) left the least shift at tt, slow and fast of 2.0 and 2.2 um.
+XNKI1P ckb CMPCK AVDD AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XNKI1N1 ckb CMPCK nki1 AVSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XNKI1N2 nki1 CMPCK AVSS AVSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XNKI2P1 nki2 ckb AVDD AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XNKI2P2 nk ckb nki2 AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XNKI2N nk ckb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XCNP GP nk cap_cmim w=2.2u l=2.2u
+XCNN GN nk cap_cmim w=2.2u l=2.2u
 .ends comparator

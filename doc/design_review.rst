@@ -202,8 +202,8 @@ saved. Unless a row names another run, "where it stands" quotes the run of
    * - D4
      - The comparator's input gates leaked 2.3 nA into X at fast, 85 C.
      - medium
-     - None yet. A pair of 4u/0.6u with a weaker tail was tried for D4 and D9 together, and every dc8 run at slow then stopped with a timestep too small, so the circuit keeps its 8u/0.5u pair.
-     - Open, in signoff/pending as comparator_leakage: the droop of X between the first and last decision at fast has not been measured in LSB. The conversion rows hold at fast.
+     - None needed. The new comparator_leakage bench converts 0.31 V and 0.89 V on the floating array as the logic would (codes 17 and 1006), once with the comparator deciding ten times and once held in reset, and compares X_P - X_N just before the tenth decision. The difference is the charge that the deciding gates took, referred to the input through the measured attenuation of X: 0.17 LSB at fast, under the quarter LSB that would call for a new pair. Leakage while the comparator is in reset (0.05 nA a side) is in both runs and is not counted.
+     - Row comparator_leakage (our own, fast): 0.170 LSB, ``signoff sim signoff/horvan.toml comparator_leakage --corner fast``. 0.154 LSB before the kick neutralisation of D9.
    * - D5
      - The ota and ota_wakeup benches reached their operating point only
        through the transient fallback.
@@ -233,8 +233,8 @@ saved. Unless a row names another run, "where it stands" quotes the run of
      - The comparator's tail edge kicked the floating top plates, with a
        decision shift of up to 0.68 mV that depended on the code.
      - high
-     - None yet. The new comparator_kick bench loads X with the sampler, the switches and the array as the converter does, and measures the trip point with capacitor 8 at VCM and switched.
-     - Open, in signoff/pending as comparator_kick: the shift is 0.22 mV at tt and -0.22 mV at slow (``signoff sim signoff/horvan.toml comparator_kick --corner tt,slow``), about 0.19 LSB. A weaker tail read about 0.1 mV on the same bench but could not be simulated in the converter at slow.
+     - The kick bench loads X with the sampler, the switches and the array as the converter does, and fires CMPCK 41.7 ns after capacitor 8 moves, as the logic does. Its waveforms at tt showed the cause: TAIL falls 0.57 V within 0.25 ns of the edge, the pair's gates draw about 15 fC from X (X falls 33 mV common mode), and the moved capacitor's bottom plates answer unequally (5.5 mV dip at VREFP through the PMOS, 4.9 mV at VREFN through the NMOS), which leaves 0.28 mV across X during the decision. Larger reference switches did not cure it (0.19 mV at tt with eight times the width on capacitor 8), and a plain capacitor from CMPCK to each gate overshot at slow (0.40 mV), because its charge came before TAIL fell. The fix returns the charge in step with TAIL: two inverters make NK from CMPCK, and a 2.2 um MIM capacitor from NK to each gate.
+     - Row comparator_kick (our own, every corner, within 0.1 mV): 0.043, 0.000 and 0.056 mV at tt, slow and fast, from 0.22, -0.24 and 0.057 mV (``signoff sim signoff/horvan.toml comparator_kick --corner tt,slow,fast``).
    * - D10
      - The datasheet's OTA table did not describe the netlist.
      - low

@@ -49,7 +49,7 @@ Every figure below comes from the run of `make test` on a clean clone of commit 
 | inl_estimate, model_agreement | model and agreement | | not built | | |
 | logic_bench, logic_reset, logic_routed, logic_setup, logic_hold | RTL bench, reset test, flow | | not built | | |
 
-Rows of our own:
+Rows of our own. The comparator gained its kick neutralisation after the run of d48b237; the comparator_kick and comparator_leakage figures come from `signoff sim signoff/horvan.toml comparator_kick --corner tt,slow,fast` and `signoff sim signoff/horvan.toml comparator_leakage --corner fast` on the new comparator with the extracted array, and the other figures predate it.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -57,6 +57,8 @@ Rows of our own:
 | ota_offset | ota_offset.offset_mv, sigma of 10 samples | at most 1.5 mV | 1.12 | | |
 | test_mode_transition | mct_tran.mct_lsb | at least 0.5 LSB | 1.07 | 1.14 | 0.97 |
 | powerdown_split_supply | powerdown.leakage_na, DVDD at 1.08 V | at most 500 nA | | | 71.4 |
+| comparator_kick | comparator_kick.kick_shift_mv | within 0.1 mV | 0.043 | 0.000 | 0.056 |
+| comparator_leakage | comparator_leakage.droop_lsb | at most 0.25 LSB | | | 0.170 |
 
 The drawn array has its own sign-off, `signoff run signoff/cdac_array.toml`, which gave SIGNOFF PASS in the same run: zero DRC errors, LVS matched, the planted layout fault caught by LVS, and array_linearity (array.max_error_lsb, at most 2 LSB) at 0.068, 0.119 and 0.108 LSB at tt, slow and fast. The MSB transition that the array bench measures (1.040 LSB at tt) and the one that the test mode measures (1.065 LSB) agree within 0.03 LSB at every corner.
 
@@ -101,8 +103,10 @@ The whole of `.ci/run` took 80.4 CPU-minutes and 25 minutes on 8 cores in the ru
 | ota_offset | 10 | 0.1 |
 | all | | 80.4 |
 
+The comparator_kick and comparator_leakage benches came after that run. Timed alone with `time signoff sim`, the kick bench took 2.2 CPU-minutes at tt and the leakage bench 3.3 CPU-minutes at fast, so their three kick runs and one leakage run add about 10 CPU-minutes to the total.
+
 A conversion at 5 ns output steps gives the same codes as at 1 ns at every corner (dc8), so the benches print at 5 ns. The MSB test with two clocks between its steps is `make mct-tran-gap2`, outside CI.
 
 ## Open items
 
-Every row of the specification that is not met yet, and every part not built yet, stands in signoff/pending with its reason. The real-number model, the RTL bench, the reset test, the flow and two of the four planted faults are still to come. Two findings of the design review stay open there too: the comparator's kick on the floating top plates (0.22 mV, not reduced yet) and the cost in LSB of its gate leakage at fast, which has not been measured.
+Every row of the specification that is not met yet, and every part not built yet, stands in signoff/pending with its reason. The real-number model, the RTL bench, the reset test, the flow and two of the four planted faults are still to come.

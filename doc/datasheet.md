@@ -154,7 +154,7 @@ Mismatch was run on dc8 with five fixed-seed samples at slow and at fast (`make 
 | slow | 0.46 | 0.39 to 0.49 |
 | fast | 0.31 | 0.31 to 0.46 |
 
-On the schematic array, before the array was drawn, the same run gave 0.39 to 0.89 LSB at slow and 0.39 to 1.11 LSB at fast (see the design review, D1). The comparator's offset over ten fixed-seed samples at tt has a standard deviation of 2.53 mV (`signoff sim signoff/horvan.toml comparator --corner tt --samples 10`); the comparator bench prints it as offset_mv with no row.
+On the schematic array, before the array was drawn, the same run gave 0.39 to 0.89 LSB at slow and 0.39 to 1.11 LSB at fast (see the design review, D1). The comparator's offset over ten fixed-seed samples at tt has a standard deviation of 2.40 mV (`signoff sim signoff/horvan.toml comparator --corner tt --samples 10`, run on the comparator with its kick neutralisation); the comparator bench prints it as offset_mv with no row. Before the neutralisation the same seeds gave 2.53 mV; its devices sit last in the cell, so the other devices draw the same mismatch in both runs.
 
 ## Measured figures
 
@@ -168,11 +168,12 @@ The README holds the table of every row with its limit and its figure at each co
 | comparator resolve time, CMPCK to 90 % of Q, for 1 mV | 2.4 ns | 4.2 ns | 1.8 ns | `signoff sim signoff/horvan.toml comparator` |
 | the same for 0.1 uV | 2.9 ns | 5.2 ns | 2.2 ns | same |
 | comparator regeneration time constant | 51 ps | 99 ps | 39 ps | same |
-| comparator offset, sigma of 10 fixed-seed samples | 2.53 mV | | | `signoff sim signoff/horvan.toml comparator --corner tt --samples 10` |
-| trip-point shift when capacitor 8 switches (kick on the floating array) | 0.22 mV | -0.22 mV | | `signoff sim signoff/horvan.toml comparator_kick --corner tt,slow` |
+| comparator offset, sigma of 10 fixed-seed samples | 2.40 mV | | | `signoff sim signoff/horvan.toml comparator --corner tt --samples 10` |
+| trip-point shift when capacitor 8 switches (kick on the floating array, row comparator_kick) | 0.043 mV | 0.000 mV | 0.056 mV | `signoff sim signoff/horvan.toml comparator_kick --corner tt,slow,fast` |
+| droop of X from the deciding gates' leakage over a conversion at 0.31 and 0.89 V (row comparator_leakage) | | | 0.170 LSB | `signoff sim signoff/horvan.toml comparator_leakage --corner fast` |
 | MSB transition in test mode (mct_tran) | 1.065 LSB | 1.142 LSB | 0.975 LSB | `make mct-tran` at each corner |
 | MSB transition of the array bench | 1.040 LSB | 1.116 LSB | 0.952 LSB | `signoff run signoff/cdac_array.toml` |
 
-Q is captured on the falling clock edge, about 40 ns after CMPCK rises at the comparator. Extrapolating the regeneration at slow, any input above about 1e-159 V has resolved by then, so the flops that read Q on that edge (UP, DN, the code bit and, in test mode, the one decision flop that the count follows) see a settled level. The kick shift is a code-dependent offset of about 0.19 LSB that the test mode cannot see, because it reads the integrator, and it is still open (signoff/pending).
+Q is captured on the falling clock edge, about 40 ns after CMPCK rises at the comparator. Extrapolating the regeneration at slow, any input above about 1e-159 V has resolved by then, so the flops that read Q on that edge (UP, DN, the code bit and, in test mode, the one decision flop that the count follows) see a settled level. When the tail turns on, the input pair's gates draw about 15 fC from the floating top plates, and because a moved capacitor's bottom plates hang on VREFP through a PMOS on one side and on VREFN through an NMOS on the other, part of that kick used to reach the decision as a code-dependent offset of 0.22 mV at tt. A node NK, two inverters after CMPCK so that it rises as TAIL falls, returns over half the charge to each gate through a 2.2 um MIM capacitor, and the shift is now within 0.06 mV at every corner. The test mode cannot see this shift, because it reads the integrator, so it has a row of its own on the comparator_kick bench, which loads X with the sampler, the switches and the extracted array as the converter does.
 
-At fast, 85 C, the comparator's input pair leaks into X through its gates: about 0.25 nA a side at 0.6 V while it evaluates, 2.3 nA on a side at 0.9 V, and 0.05 nA in reset. Most of it is common to both sides near balance, and the conversion rows hold at fast, but it is above the 20 pA budget of the plan, and its cost in LSB has not been measured yet. The comparator's noise has not been estimated from .noise yet.
+At fast, 85 C, the comparator's input pair leaks into X through its gates: about 0.25 nA a side at 0.6 V while it evaluates, 2.3 nA on a side at 0.9 V, and 0.05 nA in reset. It is above the 20 pA budget of the plan. Its cost was measured on the comparator_leakage bench, which converts 0.31 V and 0.89 V on the floating extracted array with the capacitors moved as the logic moves them (codes 17 and 1006), once with the comparator deciding and once held in reset, and compares X_P - X_N before the tenth decision: 0.17 LSB at fast, referred to the input, under the quarter LSB that would call for another pair. The leakage in reset is in both runs and is not counted. The comparator's noise has not been estimated from .noise yet.

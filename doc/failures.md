@@ -121,3 +121,7 @@ Two of the five mismatch samples of dc8 at slow stopped with a timestep of 6e-21
 ## Crossings run on the schematic array
 
 The first run of the crossings read 2.4 to 3.4 LSB of code error at 0.31 and 0.89 V at the three crossings with a 1.08 V supply and either 85 C or bcs passives, where the sign-off corners read under 0.6 LSB. The sampled plates had settled to 0.01 mV, and on X the steps of capacitors 3 to 0 came out about 8 % short of half the step before, the signature of the schematic array, whose bridge is sized for the drawn A node. The crossings configuration had no layout entry for the array. With the extracted array, as in the sign-off configuration, every crossing reads within 0.57 LSB.
+
+## The comparator's kick depended on the code
+
+With capacitor 8 moved, the comparator's trip point at X sat 0.22 mV away from where it sat with every capacitor at VCM at tt, and -0.24 mV away at slow. In a copy of the kick bench with the gates, TAIL and the bottom plates saved, TAIL fell 0.57 V within 0.25 ns of the CMPCK edge, the input pair's gates drew about 15 fC from X, and X fell 33 mV on both sides. That common-mode kick is harmless while both arrays look alike, but the moved capacitor's bottom plate on the P side hangs on VREFP through a PMOS and the N side's on VREFN through an NMOS: they dipped 5.5 and 4.9 mV, which left 0.28 mV across X while the latch decided, and the sign turned at slow, where the NMOS has 0.78 V of drive. Wider reference switches changed the shift little, and a capacitor from CMPCK itself to each gate overshot at slow, because its charge arrived before TAIL fell. The comparator now makes NK from CMPCK through two inverters, so that it rises as TAIL falls, and a 2.2 um MIM capacitor from NK to each gate returns over half the charge; the shift is 0.043, 0.000 and 0.056 mV at tt, slow and fast.

@@ -9,8 +9,8 @@ Horvan eight DC inputs across full scale in one run
 xdut vinp vinn vrefp vrefn vcm clk rst_n en test tsel3 tsel2 tsel1 tsel0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid tidx3 tidx2 tidx1 tidx0 tdone
 + avdd dvdd horvan_adc
-* the logic's outputs follow its inputs by 1 ns; with less, d_cosim cut the analog
-* step back to each output time and the step collapsed on some mismatch samples
+* the logic's outputs follow its inputs by 1 ns, and no transient step is longer, so
+* d_cosim never cuts an analog step back to an output time: such cuts collapsed the step
 .model horvan_ctrl_model d_cosim delay=1n simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 
 * input steps half way through each conversion, well after SMP opens
@@ -40,7 +40,7 @@ rinn inn_src vinn 1k
 .control
 set num_threads=1
 save valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 inp_src inn_src dvdd
-tran 5n 8.45u uic
+tran 5n 8.45u 0 1n uic
 
 * code of each conversion, read at its VALID, and the input it sampled
 * one clock before TOP opened, eleven clocks earlier

@@ -15,8 +15,8 @@ vsampler avdd avdd_sampler 0
 vswitch avdd avdd_switch 0
 vcomparator avdd avdd_comparator 0
 vintegrator avdd avdd_integrator 0
-* the logic's outputs follow its inputs by 1 ns; with less, d_cosim cut the analog
-* step back to each output time and the step collapsed on some mismatch samples
+* the logic's outputs follow its inputs by 1 ns, and no transient step is longer, so
+* d_cosim never cuts an analog step back to an output time: such cuts collapsed the step
 .model horvan_ctrl_model d_cosim delay=1n simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 
 * EN never rises; the clock keeps running
@@ -26,7 +26,7 @@ xinput vinp vinn bench_input vin=0.9
 .control
 set num_threads=1
 save vsampler#branch vswitch#branch vcomparator#branch vintegrator#branch v.xsupply.vavdd#branch v.xrefs.vrefp#branch v.xrefs.vrefn#branch v.xrefs.vvcm#branch
-tran 2n 3u uic
+tran 2n 3u 0 1n uic
 
 * mean over the last microsecond, once the nodes have settled
 meas tran iavdd avg i(v.xsupply.vavdd) from=2u to=3u

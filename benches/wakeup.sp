@@ -9,8 +9,8 @@ Horvan enable to the first correct code
 xdut vinp vinn vrefp vrefn vcm clk rst_n en test tsel3 tsel2 tsel1 tsel0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid tidx3 tidx2 tidx1 tidx0 tdone
 + avdd dvdd horvan_adc
-* the logic's outputs follow its inputs by 1 ns; with less, d_cosim cut the analog
-* step back to each output time and the step collapsed on some mismatch samples
+* the logic's outputs follow its inputs by 1 ns, and no transient step is longer, so
+* d_cosim never cuts an analog step back to an output time: such cuts collapsed the step
 .model horvan_ctrl_model d_cosim delay=1n simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 
 * EN rises after a long power-down; the input sits off mid-scale
@@ -24,7 +24,7 @@ set num_threads=1
 save en valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xinput.inp_src xinput.inn_src dvdd
 * The second code would come 1 us after the first, past the 2 us limit, so
 * the run stops after the first.
-tran 5n 1.9u uic
+tran 5n 1.9u 0 1n uic
 
 meas tran tenable when v(en)=0.5 rise=1
 meas tran tvalid when v(valid)=0.5 rise=1

@@ -125,3 +125,7 @@ The first run of the crossings read 2.4 to 3.4 LSB of code error at 0.31 and 0.8
 ## The comparator's kick depended on the code
 
 With capacitor 8 moved, the comparator's trip point at X sat 0.22 mV away from where it sat with every capacitor at VCM at tt, and -0.24 mV away at slow. In a copy of the kick bench with the gates, TAIL and the bottom plates saved, TAIL fell 0.57 V within 0.25 ns of the CMPCK edge, the input pair's gates drew about 15 fC from X, and X fell 33 mV on both sides. That common-mode kick is harmless while both arrays look alike, but the moved capacitor's bottom plate on the P side hangs on VREFP through a PMOS and the N side's on VREFN through an NMOS: they dipped 5.5 and 4.9 mV, which left 0.28 mV across X while the latch decided, and the sign turned at slow, where the NMOS has 0.78 V of drive. Wider reference switches changed the shift little, and a capacitor from CMPCK itself to each gate overshot at slow, because its charge arrived before TAIL fell. The comparator now makes NK from CMPCK through two inverters, so that it rises as TAIL falls, and a 2.2 um MIM capacitor from NK to each gate returns over half the charge; the shift is 0.043, 0.000 and 0.056 mV at tt, slow and fast.
+
+## Timestep too small again after the comparator changed
+
+With the kick neutralisation in the comparator, the clean-clone run of `make test` lost dc8 at slow (at 7.0 us) and conv at fast for 0.89 V (at 0.586 us) to a timestep of 6e-21 s, with no trouble node in the log. A copy of the conv deck with the comparator's nodes saved showed nothing analog moving at the failure, which came 2.4 ns after a rising clock edge with CMPCK low, so the comparator was not the cause: its new nodes had only moved the time points. The 1 ns output delay of the logic had hidden the d_cosim cut-back rather than removed it. d_cosim cuts an analog step back whenever the step ends more than its delay after the logic's output time, and the benches let steps grow to tens of nanoseconds between edges. Every converter bench now limits the transient step to 1 ns, the same as the delay, so no step can end more than the delay after an output and the cut-back never runs. Both failing runs then ran to the end (conv at fast for 0.89 V: code 1006, 0.43 LSB from ideal; dc8 at slow: 0.46 LSB), and the dc8 run at slow took 4.3 minutes, no longer than before.

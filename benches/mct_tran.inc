@@ -14,19 +14,26 @@ set num_threads=1
 * node error of 0.6 mV is a hundredth of an LSB at the integrator output.
 option reltol=1e-3
 save xdut.xcore.cmpck xdut.xcore.rdn xdut.xcore.irst xdut.xcore.osp xdut.xcore.osn dvdd
-tran 5n 30u uic
+tran 5n 30u 0 1n uic
 
 * integrator cycles start when the reset is released
 meas tran dvdd_level find v(dvdd) at=1u
 let half = dvdd_level/2
 meas tran trelease when v(xdut.xcore.irst)=$&half fall=1
 
-* decisions 1 to 16 drive the 16 feedback steps; the 17th reads the result.
+* decisions 1 to 16 drive the 16 feedback steps; the 17th reads the result. The
+* integrator output is printed before each decision for the model agreement.
 * A decision is taken from RDN in the cycle it drives, which is what the logic
 * captured: a latch that is still resolving when CMPCK falls can settle the
 * other way a few ns later, so Q read after the edge can disagree.
 let ones = 0
 foreach cycle 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  meas tran tread when v(xdut.xcore.cmpck)=$&half rise=$cycle td=$&trelease
+  let tbefore = tread - 1n
+  meas tran osp_before find v(xdut.xcore.osp) at=$&tbefore
+  meas tran osn_before find v(xdut.xcore.osn) at=$&tbefore
+  let before_mv = 1000*(osn_before - osp_before)
+  echo "integrator_before_mv_$cycle = $&before_mv"
   meas tran tdecide when v(xdut.xcore.cmpck)=$&half fall=$cycle td=$&trelease
   let tend = tdecide + 1.2u
   meas tran decision max v(xdut.xcore.rdn) from=$&tdecide to=$&tend
@@ -46,6 +53,7 @@ let transition = (integrator/k_lsb + 8*(2*ones - 16))/16
 let error = abs(transition - 1)
 let integrator_mv = 1000*integrator
 echo "ones = $&ones"
+echo "integrator_before_mv_17 = $&integrator_mv"
 echo "integrator_mv = $&integrator_mv"
 echo "mct_lsb = $&transition"
 echo "mct_error_lsb = $&error"

@@ -54,6 +54,30 @@ mismatch: rtl gds
 inl:
 	python3 scripts/inl.py $(or $(CODES),$(error CODES must name a file of test codes))
 
+# real-number model: block runs at tt give its parameters (build/model/tt/.../model.params),
+# then the model bench; make mct runs one test-mode measurement and the offset on the model,
+# with the parameters of the last make model if there are any, or else ideal
+MODEL_SOURCES = model/horvan_adc_bench.sv model/horvan_adc.sv model/horvan_adc_model.sv rtl/horvan_ctrl.sv
+MODEL_PARAMS ?= $(wildcard build/model/tt/spec/model/tt/model.params)
+INSTANCE ?= 0
+
+.PHONY: model mct
+model: gds
+	signoff sim signoff/horvan.toml model --corner tt --out build/model/tt
+	cat build/model/tt/spec/model/tt/model.params
+
+mct:
+	mkdir -p build/model/mct
+	iverilog -g2012 -o build/model/mct/horvan_adc_bench.vvp $(MODEL_SOURCES)
+	@echo "parameters: $(or $(MODEL_PARAMS),none, the ideal model)"
+	cd build/model/mct && vvp -n horvan_adc_bench.vvp +mct=$(BIT) +instance=$(INSTANCE) \
+	  $(if $(MODEL_PARAMS),+params=$(abspath $(MODEL_PARAMS)))
+
+# the logic through the kit's stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	python3 flow/run.py build/flow
+
 # the array is drawn from its script, because the GDS is never committed; the
 # reconstruction's unit tests, the array's sign-off and the converter's each run,
 # and any of them failing fails the target

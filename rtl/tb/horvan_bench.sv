@@ -1,0 +1,566 @@
+// Self-checking testbench of horvan_ctrl around the real-number model
+
+`timescale 1ns / 1ps
+
+module horvan_bench;
+
+  localparam real PERIOD         = 1000.0 / 12.0;
+  localparam real LSB            = 1.2 / 1024.0;
+  localparam real VCM            = 0.6;
+  localparam int  FRAME          = 12;
+  localparam int  MEASURE_CLOCKS = 260 * 16;
+  localparam int  CONVERSION     = 15;
+
+  // Pins
+  logic       CLK   = 1'b0;
+  logic       RST_N = 1'b1;
+  logic       EN    = 1'b0;
+  logic       TEST  = 1'b0;
+  logic [3:0] TSEL  = 4'd15;
+  real        VINP  = VCM;
+  real        VINN  = VCM;
+  wire  [9:0] DOUT;
+  wire        VALID;
+  wire  [3:0] TIDX;
+  wire        TDONE;
+
+  horvan_adc dut (
+    .CLK   (CLK),
+    .RST_N (RST_N),
+    .EN    (EN),
+    .TEST  (TEST),
+    .TSEL  (TSEL),
+    .VINP  (VINP),
+    .VINN  (VINN),
+    .DOUT  (DOUT),
+    .VALID (VALID),
+    .TIDX  (TIDX),
+    .TDONE (TDONE)
+  );
+
+  always #(PERIOD / 2) CLK = !CLK;
+
+  // Check bookkeeping
+  string group_names[$];
+  int    group_checks[$];
+  int    group_failed[$];
+  int    checks   = 0;
+  int    failures = 0;
+
+  function automatic void check(input string group, input bit ok, input string message);
+    int slot = -1;
+    foreach (group_names[i])
+      if (group_names[i] == group)
+        slot = i;
+    if (slot < 0) begin
+      group_names.push_back(group);
+      group_checks.push_back(0);
+      group_failed.push_back(0);
+      slot = group_names.size() - 1;
+    end
+    group_checks[slot] = group_checks[slot] + 1;
+    checks = checks + 1;
+    if (!ok) begin
+      group_failed[slot] = group_failed[slot] + 1;
+      failures = failures + 1;
+      $display("FAIL %s at %0.3f us: %s", group, $realtime / 1000.0, message);
+    end
+  endfunction
+
+  // Result monitor
+  //
+  // VALID rises on a falling CLK edge, so every result is taken on the rising
+  // edge in the middle of its pulse and queued for the sequence below.
+  typedef struct packed {
+    int     value;
+    int     index;
+    bit     done;
+    longint clock;
+    longint rise_ps;
+  } result_t;
+
+  // Icarus has no queue of structs, so the queue holds them packed
+  logic [$bits(result_t) - 1:0] results[$];
+  longint  clocks         = 0;
+  realtime valid_rise     = 0;
+  bit      monitoring     = 1'b0;
+  bit      valid_last     = 1'b0;
+  int      unknown_clocks = 0;
+  int      wide_valid     = 0;
+
+  always @(posedge VALID)
+    valid_rise = $realtime;
+
+  always @(posedge CLK) begin
+    result_t result;
+    clocks = clocks + 1;
+    if (monitoring) begin
+      // $isunknown flagged known values in this block under Icarus 13, so the
+      // test is a reduction that turns any X or Z bit into X
+      if ((^{DOUT, VALID, TIDX, TDONE}) === 1'bx)
+        unknown_clocks = unknown_clocks + 1;
+      if (VALID === 1'b1) begin
+        if (valid_last)
+          wide_valid = wide_valid + 1;
+        result.value   = DOUT;
+        result.index   = TIDX;
+        result.done    = TDONE;
+        result.clock   = clocks;
+        result.rise_ps = longint'(valid_rise * 1000.0);
+        results.push_back(result);
+      end
+    end
+    valid_last = (VALID === 1'b1);
+  end
+
+  // Stimulus helpers
+  real held = 0.0;
+
+  task automatic set_input(input real vdiff);
+    held = vdiff;
+    VINP = VCM + vdiff / 2.0;
+    VINN = VCM - vdiff / 2.0;
+  endtask
+
+  function automatic int ideal_code(input real vdiff);
+    real position;
+    position = $floor(vdiff / LSB) + 512.0;
+    if (position < 0.0)
+      return 0;
+    if (position > 1023.0)
+      return 1023;
+    return int'(position);
+  endfunction
+
+  // resumes 1 ns after a rising edge, well before the falling edge that samples
+  task automatic wait_clocks(input int count);
+    repeat (count) @(posedge CLK);
+    #1;
+  endtask
+
+  task automatic next_result(output result_t result, output bit got, input int limit = FRAME + 2);
+    int waited = 0;
+    while (results.size() == 0 && waited < limit) begin
+      wait_clocks(1);
+      waited++;
+    end
+    got = (results.size() != 0);
+    if (got)
+      result = results.pop_front();
+    else
+      result = '0;
+  endtask
+
+  task automatic pulse_test(input logic [3:0] select);
+    TSEL = select;
+    TEST = 1'b1;
+    wait_clocks(4);
+    TEST = 1'b0;
+  endtask
+
+  // Result checks
+  task automatic check_code(input string group, input result_t result, input real vdiff, input string what);
+    int want = ideal_code(vdiff);
+    check(group, result.value == want,
+          $sformatf("%s: code %0d for %0.6f V, ideal %0d", what, result.value, vdiff, want));
+    check("tidx_conversion", result.index == CONVERSION,
+          $sformatf("%s: TIDX %0d with a conversion code", what, result.index));
+  endtask
+
+  // A conversion result is awaited and checked against the held input.
+  task automatic expect_code(input string group, input string what, output result_t result, output bit got);
+    next_result(result, got);
+    check(group, got, $sformatf("%s: no conversion code within a frame", what));
+    if (got)
+      check_code(group, result, held, what);
+  endtask
+
+  // A run of measurements started by a TEST edge is read to its end. Every
+  // conversion code before it must be correct for the held input, and
+  // conversions must resume after it with TDONE held high. The counts and the
+  // number of codes before the run are left in run_counts and run_leading.
+  int run_counts[$];
+  int run_leading;
+
+  task automatic read_run(input string group, input int select, input int leading_want,
+                          input bit saturated);
+    result_t result, previous;
+    bit      got;
+    bit      leading_done;
+    int      first = (select == 15) ? 0 : select;
+    int      last  = (select == 15) ? 9 : select;
+
+    run_counts.delete();
+    run_leading = 0;
+
+    forever begin
+      next_result(result, got, MEASURE_CLOCKS + 3 * FRAME);
+      if (!got) begin
+        check(group, 1'b0, $sformatf("TSEL %0d: no result after the TEST edge", select));
+        return;
+      end
+      if (result.index != CONVERSION)
+        break;
+      run_leading++;
+      leading_done = result.done;
+      check_code(group, result, held, "code before the run");
+      if (run_leading > 2) begin
+        check(group, 1'b0, $sformatf("TSEL %0d: run not started within two frames", select));
+        return;
+      end
+    end
+    // a code that goes out before the edge is synchronised still shows TDONE
+    if (run_leading > 0)
+      check("tdone", !leading_done, "TDONE high on the last code before the run");
+    if (leading_want >= 0)
+      check(group, run_leading == leading_want,
+            $sformatf("TSEL %0d: %0d codes before the run, expected %0d", select, run_leading, leading_want));
+
+    for (int index = first; ; index++) begin
+      check("run_order", result.index == index,
+            $sformatf("TSEL %0d: TIDX %0d where measurement %0d is due", select, result.index, index));
+      check("tdone", result.done == (index == last),
+            $sformatf("TSEL %0d: TDONE %0d with measurement %0d", select, result.done, index));
+      check("counts", result.value <= 255,
+            $sformatf("TSEL %0d: count %0d wider than 8 bits", select, result.value));
+      if (saturated)
+        check("saturation", result.value == 255,
+              $sformatf("TSEL %0d: count %0d of measurement %0d, saturated 255 expected",
+                        select, result.value, index));
+      else if (index == 9)
+        check("counts", result.value >= 127 && result.value <= 129,
+              $sformatf("TSEL %0d: offset count %0d, ideal 128", select, result.value));
+      else
+        check("counts", result.value >= 143 && result.value <= 145,
+              $sformatf("TSEL %0d: count %0d of capacitor %0d, ideal 144", select, result.value, index));
+      if (index != first)
+        check("run_timing", result.clock - previous.clock == MEASURE_CLOCKS,
+              $sformatf("TSEL %0d: %0d clocks between counts", select, result.clock - previous.clock));
+      run_counts.push_back(result.value);
+      previous = result;
+      if (index == last)
+        break;
+      next_result(result, got, MEASURE_CLOCKS + FRAME);
+      if (!got) begin
+        check("run_order", 1'b0, $sformatf("TSEL %0d: no count after measurement %0d", select, index));
+        return;
+      end
+    end
+
+    begin
+      string listed = "";
+      foreach (run_counts[i])
+        listed = {listed, $sformatf(" %0d", run_counts[i])};
+      $display("run TSEL %0d counts:%s", select, listed);
+    end
+
+    // conversions resume
+    for (int step = 0; step < 2; step++) begin
+      expect_code(group, $sformatf("TSEL %0d: code %0d after the run", select, step + 1), result, got);
+      if (got)
+        check("tdone", result.done, $sformatf("TSEL %0d: TDONE low on a code after the run", select));
+    end
+  endtask
+
+  // The first result after EN or reset must be a correct code, on time.
+  task automatic check_wake(input string group, input realtime since, output real latency);
+    result_t result;
+    bit      got;
+    latency = 0.0;
+    next_result(result, got, 2 * FRAME);
+    check(group, got, "no first code");
+    if (!got)
+      return;
+    latency = result.rise_ps / 1000.0 - since;
+    check_code(group, result, held, "first code");
+    check(group, !result.done, "TDONE high on the first code");
+    check(group, latency >= 13 * PERIOD && latency <= 15 * PERIOD && latency <= 2000.0,
+          $sformatf("first code after %0.2f clocks", latency / PERIOD));
+  endtask
+
+  // A stream of conversions with VALID once every frame
+  task automatic check_stream(input string group, input int count);
+    result_t result, previous;
+    bit      got;
+    for (int step = 0; step < count; step++) begin
+      expect_code(group, $sformatf("stream code %0d", step + 1), result, got);
+      if (!got)
+        return;
+      if (step > 0)
+        check("valid", result.clock - previous.clock == FRAME,
+              $sformatf("%0d clocks between conversion codes", result.clock - previous.clock));
+      previous = result;
+    end
+  endtask
+
+  // Power up from reset
+  task automatic start_up;
+    real latency;
+    set_input(0.2);
+    #5 RST_N = 1'b0;
+    monitoring = 1'b1;
+    wait_clocks(3);
+    #(PERIOD / 4) RST_N = 1'b1;
+    wait_clocks(2);
+    #(PERIOD / 4) EN = 1'b1;
+    check_wake("start_up", $realtime, latency);
+  endtask
+
+  // DC codes across the range
+  //
+  // Codes are pipelined: each input is set just after the previous code goes
+  // out, which is before the next sample is taken, so result n belongs to
+  // input n - 1.
+  real sweep_inputs[$];
+
+  task automatic sweep_codes;
+    result_t result, previous;
+    bit      got;
+
+    for (int code = 0; code < 1024; code++)
+      sweep_inputs.push_back((code - 512 + 0.5) * LSB);
+    for (int code = 3; code < 1024; code += 37) begin
+      sweep_inputs.push_back((code - 512 + 0.05) * LSB);
+      sweep_inputs.push_back((code - 512 + 0.95) * LSB);
+    end
+    sweep_inputs.push_back(-0.75);
+    sweep_inputs.push_back(0.75);
+    sweep_inputs.push_back(-0.6);
+    sweep_inputs.push_back(0.6 - 0.5 * LSB);
+
+    next_result(previous, got);
+    set_input(sweep_inputs[0]);
+    foreach (sweep_inputs[i]) begin
+      next_result(result, got);
+      if (i + 1 < sweep_inputs.size())
+        set_input(sweep_inputs[i + 1]);
+      check("codes", got, "no code within a frame");
+      if (!got)
+        return;
+      check_code("codes", result, sweep_inputs[i], "sweep");
+      check("valid", result.clock - previous.clock == FRAME,
+            $sformatf("%0d clocks between conversion codes", result.clock - previous.clock));
+      previous = result;
+    end
+  endtask
+
+  // Main sequence
+  initial begin : stimulus
+    result_t result;
+    bit      got;
+    int      counts_early[$], counts_together[$];
+    int      leading_early, leading_together;
+    int      offset;
+    real     latency, worst_latency, worst_phase, phase;
+    realtime since;
+
+    start_up;
+
+    if ($test$plusargs("saturation")) begin
+      check_stream("saturation", 3);
+      pulse_test(4'd15);
+      read_run("saturation", 15, 1, 1'b1);
+    end else begin
+      sweep_codes;
+
+      // every single measurement, from TEST edges at several points of a conversion
+      for (int select = 0; select <= 9; select++) begin
+        offset = (select == 9) ? 10 : select % 8;
+        set_input(-0.55 + 0.113 * select);
+        expect_code("test_in_conversion", "before the TEST edge", result, got);
+        wait_clocks(offset);
+        if (select == 8)
+          fork
+            pulse_test(4'd8);
+            read_run("test_in_conversion", 8, 1, 1'b0);
+            begin
+              // an edge during the run is ignored
+              wait_clocks(MEASURE_CLOCKS / 2);
+              pulse_test(4'd15);
+            end
+          join
+        else
+          fork
+            pulse_test(select[3:0]);
+            read_run("test_in_conversion", select, (offset <= 8) ? 1 : 2, 1'b0);
+          join
+      end
+
+      // TSEL 10 to 14 start nothing, and clear TDONE
+      for (int select = 10; select <= 14; select++) begin
+        set_input(0.37 - 0.091 * select);
+        expect_code("tsel_none", "before the TEST edge", result, got);
+        if (select == 10)
+          check("tdone", TDONE === 1'b1, "TDONE low before the TSEL 10 edge");
+        wait_clocks(3);
+        fork
+          pulse_test(select[3:0]);
+          check_stream("tsel_none", 2 * FRAME);
+        join
+        check("tdone", TDONE === 1'b0, $sformatf("TDONE high after a TSEL %0d edge", select));
+      end
+
+      // all ten measurements, with an edge during the run that must be ignored
+      set_input(0.0123);
+      expect_code("test_in_measurement", "before the TEST edge", result, got);
+      wait_clocks(2);
+      fork
+        pulse_test(4'd15);
+        read_run("test_in_measurement", 15, 1, 1'b0);
+        begin
+          wait_clocks(4 * MEASURE_CLOCKS + 777);
+          pulse_test(4'd2);
+        end
+      join
+
+      // EN low in a conversion
+      set_input(-0.3217);
+      expect_code("en_drop", "before EN falls", result, got);
+      wait_clocks(5);
+      EN = 1'b0;
+      wait_clocks(6);
+      check("en_drop", results.size() == 0, "a result while EN is low");
+      check("tdone", TDONE === 1'b0, "TDONE high while EN is low");
+      set_input(0.4411);
+      #(PERIOD / 3) EN = 1'b1;
+      check_wake("en_drop", $realtime, latency);
+      check_stream("en_drop", 3);
+
+      // EN low in a measurement
+      expect_code("en_drop", "before the TEST edge", result, got);
+      pulse_test(4'd15);
+      wait_clocks(MEASURE_CLOCKS + 1500);
+      results.delete();
+      EN = 1'b0;
+      wait_clocks(6);
+      check("en_drop", results.size() == 0, "a result while EN is low");
+      set_input(-0.0871);
+      #(PERIOD / 3) EN = 1'b1;
+      check_wake("en_drop", $realtime, latency);
+      check_stream("en_drop", 3);
+
+      // reset in a conversion
+      set_input(0.5123);
+      expect_code("reset", "before reset", result, got);
+      wait_clocks(6);
+      RST_N = 1'b0;
+      wait_clocks(3);
+      check("reset", results.size() == 0, "a result in reset");
+      set_input(-0.2468);
+      #(PERIOD / 4) RST_N = 1'b1;
+      check_wake("reset", $realtime, latency);
+      check_stream("reset", 3);
+
+      // reset in a measurement
+      expect_code("reset", "before the TEST edge", result, got);
+      pulse_test(4'd15);
+      wait_clocks(2 * MEASURE_CLOCKS + 321);
+      results.delete();
+      RST_N = 1'b0;
+      wait_clocks(3);
+      set_input(0.1357);
+      #(PERIOD / 4) RST_N = 1'b1;
+      check_wake("reset", $realtime, latency);
+      check_stream("reset", 3);
+
+      // TEST rising in reset and held high after it
+      expect_code("test_through_reset", "before reset", result, got);
+      wait_clocks(4);
+      RST_N = 1'b0;
+      wait_clocks(2);
+      TSEL = 4'd15;
+      TEST = 1'b1;
+      wait_clocks(3);
+      set_input(-0.4321);
+      #(PERIOD / 4) RST_N = 1'b1;
+      check_wake("test_through_reset", $realtime, latency);
+      check_stream("test_through_reset", 2 * FRAME);
+      TEST = 1'b0;
+      check_stream("test_through_reset", 3);
+
+      // TEST high from a started run through reset
+      TEST = 1'b1;
+      wait_clocks(FRAME + 900);
+      results.delete();
+      RST_N = 1'b0;
+      wait_clocks(3);
+      set_input(0.2987);
+      #(PERIOD / 4) RST_N = 1'b1;
+      check_wake("test_through_reset", $realtime, latency);
+      check_stream("test_through_reset", 2 * FRAME);
+      TEST = 1'b0;
+      check_stream("test_through_reset", 3);
+
+      // a TEST edge a clock before EN and one with it
+      EN = 1'b0;
+      TSEL = 4'd5;
+      set_input(-0.1593);
+      wait_clocks(6);
+      check("test_and_en", results.size() == 0, "a result while EN is low");
+      #(PERIOD / 4) TEST = 1'b1;
+      #(PERIOD) EN = 1'b1;
+      read_run("test_and_en", 5, -1, 1'b0);
+      counts_early = run_counts;
+      leading_early = run_leading;
+      TEST = 1'b0;
+      EN = 1'b0;
+      wait_clocks(6);
+      check("test_and_en", results.size() == 0, "a result while EN is low");
+      #(PERIOD / 4);
+      TEST = 1'b1;
+      EN = 1'b1;
+      read_run("test_and_en", 5, -1, 1'b0);
+      counts_together = run_counts;
+      leading_together = run_leading;
+      TEST = 1'b0;
+      check("test_and_en", counts_early.size() == 1 && counts_together.size() == 1,
+            "a run missing after a TEST edge near EN");
+      if (counts_early.size() == 1 && counts_together.size() == 1)
+        check("test_and_en", counts_early[0] == counts_together[0],
+              $sformatf("counts %0d and %0d", counts_early[0], counts_together[0]));
+      check("test_and_en", leading_early <= 1 && leading_together <= 1,
+            $sformatf("%0d and %0d codes before the run", leading_early, leading_together));
+      $display("test_and_en: %0d code(s) before the run with TEST a clock before EN, %0d with TEST and EN together",
+               leading_early, leading_together);
+
+      // phase of EN against CLK
+      worst_latency = 0.0;
+      worst_phase   = 0.0;
+      for (int step = 0; step <= 17; step++) begin
+        phase = (step == 0) ? 0.01 : (step == 17) ? PERIOD - 0.01 : (step - 0.5) * PERIOD / 16.0;
+        EN = 1'b0;
+        wait_clocks(5);
+        check("wake_phase", results.size() == 0, "a result while EN is low");
+        set_input(-0.58 + 0.067 * step);
+        @(posedge CLK);
+        #(phase) EN = 1'b1;
+        since = $realtime;
+        check_wake("wake_phase", since, latency);
+        if (latency > worst_latency) begin
+          worst_latency = latency;
+          worst_phase   = phase;
+        end
+      end
+      $display("wake_phase: worst first-code latency %0.3f clocks (%0.4f us), EN %0.2f ns after a rising CLK edge",
+               worst_latency / PERIOD, worst_latency / 1000.0, worst_phase);
+      $display("first_code_clocks = %0.3f", worst_latency / PERIOD);
+      $display("first_code_us = %0.4f", worst_latency / 1000.0);
+    end
+
+    // Bus and pulse monitors over the whole run
+    check("valid", wide_valid == 0, $sformatf("VALID high for more than one clock %0d times", wide_valid));
+    check("valid", unknown_clocks == 0, $sformatf("unknown outputs at %0d rising edges", unknown_clocks));
+
+    foreach (group_names[i])
+      $display("group %-20s %6d checks %4d failed", group_names[i], group_checks[i], group_failed[i]);
+    $display("bench end: %0d checks, failures %0d", checks, failures);
+    $finish;
+  end
+
+  // Watchdog in simulated time
+  initial begin
+    #60_000_000;
+    $fatal(1, "bench did not reach its end");
+  end
+
+endmodule

@@ -27,6 +27,9 @@ Everything here is hand-written SPICE on the kit's devices, a SystemVerilog stat
 | integrator | circuits/integrator.spice | Cf, CsR, SX, reset, the hold-at-VCM switches and the CMFB clock pair |
 | horvan_adc | circuits/horvan_adc.spice | top level, with the logic in d_cosim and kit buffers on every control |
 | horvan_ctrl | rtl/horvan_ctrl.sv | SAR search, test sequence, 8-bit saturating count, power-down |
+| model | model/horvan_adc_model.sv, model/horvan_adc.sv | real-number model of the analog part around the unchanged horvan_ctrl, with its parameters from block runs (model/README.md) |
+| testbenches | rtl/tb/horvan_bench.sv, rtl/tb/horvan_reset.sv | the logic's self-checking testbench around the model, and its reset test |
+| flow | flow/ | the kit's stock OpenROAD flow for horvan_ctrl, slow and fast corners, 5 % derate |
 
 ## Results
 
@@ -73,6 +76,9 @@ make mct-tran-gap2             # the same with two clocks between the test-mode 
 make layout                    # draws the array and runs DRC and LVS on it
 make pex                       # writes the extracted array to build/extracted
 make inl CODES=counts.txt      # DNL and INL of every code from the ten test counts
+make model                     # block runs at tt, the model's parameters, then the model bench (20 instances and a sine)
+make mct BIT=7                 # the model's test-mode measurement of capacitor 7 and the offset, with the count and transition
+make flow                      # horvan_ctrl through the stock OpenROAD flow into build/flow
 make mismatch                  # dc8 on five mismatch samples at slow and at fast (outside CI)
 make crossings                 # conv and the block benches at the crossings of the datasheet (outside CI)
 make test                      # everything that CI runs, then prints signoff/pending
@@ -109,4 +115,4 @@ A conversion at 5 ns output steps gives the same codes as at 1 ns at every corne
 
 ## Open items
 
-Every row of the specification that is not met yet, and every part not built yet, stands in signoff/pending with its reason. The real-number model, the RTL bench, the reset test, the flow and two of the four planted faults are still to come.
+Every row of the specification that is not met yet, and every part not built yet, would stand in signoff/pending with its reason. The list is empty: the model, its agreement with the transistors, the logic's testbench, reset test and flow, and all four planted faults are built. The datasheet's plots are not made yet.

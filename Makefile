@@ -73,6 +73,13 @@ mct:
 	cd build/model/mct && vvp -n horvan_adc_bench.vvp +mct=$(BIT) +instance=$(INSTANCE) \
 	  $(if $(MODEL_PARAMS),+params=$(abspath $(MODEL_PARAMS)))
 
+# datasheet plots from the run folders of the last make test (matplotlib and numpy);
+# RUN names that run in the plots' stamp
+RUN ?= build/signoff/horvan
+.PHONY: datasheet
+datasheet: doc/cdac_array.png
+	python3 scripts/datasheet_plots.py build/signoff/horvan "$(RUN)"
+
 # the logic through the kit's stock OpenROAD flow, into build/flow
 .PHONY: flow
 flow:

@@ -9,9 +9,10 @@ Horvan one conversion of a DC input after enable
 xdut vinp vinn vrefp vrefn vcm clk rst_n en test tsel3 tsel2 tsel1 tsel0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid tidx3 tidx2 tidx1 tidx0 tdone
 + avdd dvdd horvan_adc
-* the logic's outputs follow its inputs by 1 ns, and no transient step is longer, so
-* d_cosim never cuts an analog step back to an output time: such cuts collapsed the step
-.model horvan_ctrl_model d_cosim delay=1n simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
+* the logic's outputs follow its inputs by 1.2 ns and no transient step is longer than
+* 1 ns, so d_cosim never cuts an analog step back to an output time (such cuts collapsed
+* the step); the 0.2 ns covers Icarus keeping time in 100 ps steps
+.model horvan_ctrl_model d_cosim delay=1.2n simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 .param vin=0.6
 
 xinput vinp vinn bench_input vin={vin}

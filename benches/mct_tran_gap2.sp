@@ -6,8 +6,9 @@ Horvan MSB-test transition with two clocks between test-mode steps
 .include circuits/ota.spice
 .include circuits/integrator.spice
 .include benches/converter.inc
-* the logic's outputs follow its inputs by 1 ns, and no transient step is longer, so
-* d_cosim never cuts an analog step back to an output time: such cuts collapsed the step
-.model horvan_ctrl_model d_cosim delay=1n simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl_gap2.vvp"]
+* the logic's outputs follow its inputs by 1.2 ns and no transient step is longer than
+* 1 ns, so d_cosim never cuts an analog step back to an output time (such cuts collapsed
+* the step); the 0.2 ns covers Icarus keeping time in 100 ps steps
+.model horvan_ctrl_model d_cosim delay=1.2n simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl_gap2.vvp"]
 .include benches/mct_tran.inc
 .end

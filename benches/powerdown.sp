@@ -15,9 +15,10 @@ vsampler avdd avdd_sampler 0
 vswitch avdd avdd_switch 0
 vcomparator avdd avdd_comparator 0
 vintegrator avdd avdd_integrator 0
-* the logic's outputs follow its inputs by 1 ns, and no transient step is longer, so
-* d_cosim never cuts an analog step back to an output time: such cuts collapsed the step
-.model horvan_ctrl_model d_cosim delay=1n simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
+* the logic's outputs follow its inputs by 1.2 ns and no transient step is longer than
+* 1 ns, so d_cosim never cuts an analog step back to an output time (such cuts collapsed
+* the step); the 0.2 ns covers Icarus keeping time in 100 ps steps
+.model horvan_ctrl_model d_cosim delay=1.2n simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 
 * EN never rises; the clock keeps running
 .param enable_at=1

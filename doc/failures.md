@@ -129,3 +129,11 @@ With capacitor 8 moved, the comparator's trip point at X sat 0.22 mV away from w
 ## Timestep too small again after the comparator changed
 
 With the kick neutralisation in the comparator, the clean-clone run of `make test` lost dc8 at slow (at 7.0 us) and conv at fast for 0.89 V (at 0.586 us) to a timestep of 6e-21 s, with no trouble node in the log. A copy of the conv deck with the comparator's nodes saved showed nothing analog moving at the failure, which came 2.4 ns after a rising clock edge with CMPCK low, so the comparator was not the cause: its new nodes had only moved the time points. The 1 ns output delay of the logic had hidden the d_cosim cut-back rather than removed it. d_cosim cuts an analog step back whenever the step ends more than its delay after the logic's output time, and the benches let steps grow to tens of nanoseconds between edges. Every converter bench now limits the transient step to 1 ns, the same as the delay, so no step can end more than the delay after an output and the cut-back never runs. Both failing runs then ran to the end (conv at fast for 0.89 V: code 1006, 0.43 LSB from ideal; dc8 at slow: 0.46 LSB), and the dc8 run at slow took 4.3 minutes, no longer than before.
+
+## The model took the first test-mode decision the other way
+
+The first agreement run read 76.3 mV against the 10 mV limit, all of it in cycle 2: the transistors' integrator stood at +43.3 mV and the model's at -33.0 mV, and from cycle 3 on the two agreed within 0.4 mV. The first decision of a measurement reads an integrator that the reset leaves at exactly zero (0.0000 mV on the transistors), so it is a tie, which the model broke towards 1 and the transistor comparator towards 0. A trip search on the nominal comparator's integrator leg puts its trip point 16 nV below zero at tt, so an exact zero reads 0. The model bench now runs that search at its corner (benches/model/comparator_trip.sp) and gives the nominal part the offset it finds, and the agreement reads 0.42 mV.
+
+## Timestep too small with steps as long as the delay
+
+With steps limited to exactly the 1 ns delay, the next clean-clone run lost mct_tran at fast to the same collapse, at 16.83 us, while CLK crossed the input bridge's threshold and nothing analog moved. Icarus keeps the logic's time in 100 ps steps, so the time that d_cosim gets back for an output can lie up to 100 ps before the input event that caused it, and a step of 1 ns could still end more than the delay after it. The logic's output delay is now 1.2 ns with steps of at most 1 ns. A copy of the failing deck with the 1.2 ns delay ran past the failure to 17 us.

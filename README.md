@@ -33,39 +33,45 @@ Everything here is hand-written SPICE on the kit's devices, a SystemVerilog stat
 
 ## Results
 
-Every figure below comes from the run of `make test` on a clean clone of commit d48b237, with the capacitor array extracted from its drawing and every other block on its schematic. That run repeats, for each row, the bench runs that `signoff sim signoff/horvan.toml BENCH --corner CORNER` makes (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -20 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). Its one failure was the planted conversion fault, whose patch no longer applied to the resized switches; the patch was refreshed in the next commit.
+Every figure below comes from the run of `make test` on a clean clone of commit f82fe4b (`.ci/run` with an empty HOME), with the capacitor array extracted from its drawing and every other block on its schematic. That run repeats, for each row, the bench runs that `signoff sim signoff/horvan.toml BENCH --corner CORNER` makes (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -20 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). Its one miss is model_agreement, which stands in signoff/pending with its reason, and with it the planted CsR fault that must fail that row. `signoff run` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and this run ended SIGNOFF FAIL on that row, before it was listed.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | conversion_typical | conv.code_error_lsb at 0.305, 0.45, 0.6, 0.75, 0.895 V | at most 1 LSB | 0.03, 0.5, 0.5, 0.5, 0.03 | | |
-| conversion | conv.code_error_lsb at 0.31, 0.6, 0.89 V | at most 1 LSB | 0.57, 0.5, 0.57 | 0.43, 0.5, 0.43 | 0.57, 0.5, 0.57 |
-| linearity | dc8.max_error_lsb | at most 2 LSB | 0.31 | 0.46 | 0.31 |
-| linearity_mismatch | dc8.max_error_lsb, worst of 5 samples | at most 2 LSB | 0.73 | | |
+| conversion | conv.code_error_lsb at 0.31, 0.6, 0.89 V | at most 1 LSB | 0.43, 0.5, 0.43 | 0.43, 0.5, 0.43 | 0.43, 0.5, 0.43 |
+| linearity | dc8.max_error_lsb | at most 2 LSB | 0.46 | 0.46 | 0.46 |
+| linearity_mismatch | dc8.max_error_lsb, worst of 5 samples | at most 2 LSB | 0.46 | | |
 | wakeup | wakeup.enable_to_code_us, EN just after a clock edge | at most 2 us | 1.21 | 1.21 | 1.21 |
-| active_current | active.supply_current_ua | at most 50 uA | 3.58 | | |
-| powerdown_current | powerdown.leakage_na | at most 500 nA | | | 68.7 |
+| active_current | active.supply_current_ua | at most 50 uA | 3.85 | | |
+| powerdown_current | powerdown.leakage_na | at most 500 nA | | | 69.9 |
 | ota_gain | ota.gain_db | at least 60 dB | 72.8 | 75.7 | 67.9 |
 | ota_stability | ota.phase_margin_deg | at least 45 deg | 67.0 | 69.5 | 61.1 |
 | cmfb_stability | ota.cm_phase_margin_deg | at least 45 deg | 79.9 | 82.4 | 75.9 |
 | ota_startup | ota_wakeup.settle_us | at most 5 us | 0.83 | 1.00 | 0.83 |
-| test_mode | mct_tran.mct_error_lsb | at most 1 LSB | 0.07 | 0.14 | 0.03 |
-| inl_estimate, model_agreement | model and agreement | | not built | | |
-| logic_bench, logic_reset, logic_routed, logic_setup, logic_hold | RTL bench, reset test, flow | | not built | | |
+| test_mode | mct_tran.mct_error_lsb | at most 1 LSB | 0.07 | 0.14 | 0.02 |
+| inl_estimate | model.inl_rms_error_lsb (model) | at most 0.3 LSB | 0.049 | 0.048 | 0.048 |
+| model_agreement | agreement.integrator_error_mv (model against transistors) | at most 10 mV | 76.1, missed | | |
+| logic_bench | rtl_bench.failures | 0 | 0 | | |
+| logic_reset | rtl_reset.unknown_outputs | 0 | 0 | | |
+| logic_routed | flow.route_violations | 0 | 0 | | |
+| logic_setup, logic_hold | flow.setup_slack_ns, flow.hold_slack_ns, worst of slow and fast | at least 0 ns | 3.72, 0.106 | | |
+| inl_estimate_max (stretch) | model.inl_max_error_lsb | at most 0.6 LSB | 0.160 | 0.132 | 0.146 |
+| sndr (stretch) | model.sndr_db | at least 58 dB | 58.6 | | |
 
-Rows of our own. The comparator gained its kick neutralisation after the run of d48b237; the comparator_kick and comparator_leakage figures come from `signoff sim signoff/horvan.toml comparator_kick --corner tt,slow,fast` and `signoff sim signoff/horvan.toml comparator_leakage --corner fast` on the new comparator with the extracted array, and the other figures predate it.
+Rows of our own:
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| comparator_memory | comparator.trip_difference_mv | at most 0.5 mV | 0.03 | 0.00 | 0.03 |
+| comparator_memory | comparator.trip_difference_mv | at most 0.5 mV | 0.03 | 0.03 | 0.03 |
 | ota_offset | ota_offset.offset_mv, sigma of 10 samples | at most 1.5 mV | 1.12 | | |
-| test_mode_transition | mct_tran.mct_lsb | at least 0.5 LSB | 1.07 | 1.14 | 0.97 |
-| powerdown_split_supply | powerdown.leakage_na, DVDD at 1.08 V | at most 500 nA | | | 71.4 |
+| test_mode_transition | mct_tran.mct_lsb | at least 0.5 LSB | 1.07 | 1.14 | 0.98 |
+| powerdown_split_supply | powerdown.leakage_na, DVDD at 1.08 V | at most 500 nA | | | 72.5 |
 | comparator_kick | comparator_kick.kick_shift_mv | within 0.1 mV | 0.043 | 0.000 | 0.056 |
 | comparator_leakage | comparator_leakage.droop_lsb | at most 0.25 LSB | | | 0.170 |
 
-The drawn array has its own sign-off, `signoff run signoff/cdac_array.toml`, which gave SIGNOFF PASS in the same run: zero DRC errors, LVS matched, the planted layout fault caught by LVS, and array_linearity (array.max_error_lsb, at most 2 LSB) at 0.068, 0.119 and 0.108 LSB at tt, slow and fast. The MSB transition that the array bench measures (1.040 LSB at tt) and the one that the test mode measures (1.065 LSB) agree within 0.03 LSB at every corner.
+The drawn array has its own sign-off, `signoff run signoff/cdac_array.toml`, which gave SIGNOFF PASS in the same run: zero DRC errors, LVS matched, the planted layout fault caught by LVS, and array_linearity (array.max_error_lsb, at most 2 LSB) at every corner. Three planted faults were run in the converter's sign-off: the uncrossed N-side switches (conversion_typical) and the logic fault (logic_bench) were caught; the CsR fault could not be judged while model_agreement is missed.
 
-The stretch rows (inl_estimate_max and sndr) wait for the model. The crossings of process, supply, temperature and passives beyond the three corners, and dc8 under mismatch at slow and fast, are in the datasheet with the commands that made them.
+The model's agreement with the transistors in the MSB test is 0.42 mV at tt when the logic's output delay is 1 ns (`signoff sim signoff/horvan.toml agreement --corner tt` on commit d912f9c). In the run above, with 1.2 ns, the transistors' eighth decision, on -2.62 mV of integrator output, went the other way from the model's, and the integrators part by two CsR steps from cycle 9 on (doc/agreement.png shows the cycles). The comparator's decision on its integrator leg moves with that timing by a few mV, which the model lacks; it is not traced yet.
 
 ## Commands
 
@@ -92,27 +98,27 @@ The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Ver
 
 ## Run time
 
-The whole of `.ci/run` took 80.4 CPU-minutes and 25 minutes on 8 cores in the run of commit d48b237 (`/usr/bin/time -v`, user time), without the planted conversion fault, which adds five conv runs at tt, about 3 CPU-minutes. The table gives each bench's share. It was printed by `python3 scripts/bench_times.py --total 80.4 build/signoff/horvan build/signoff/cdac_array` from the run folders. Every run is one single-threaded ngspice process, but more processes than cores shared the machine during that run, so the script scales the runs' wall times to the measured total.
+The whole of `.ci/run` took 127.7 CPU-minutes (user time) and 20 minutes on 8 cores in the run of commit f82fe4b. The table gives the wall time of each deck bench's runs in that run, printed by `python3 scripts/bench_times.py build/signoff/horvan build/signoff/cdac_array` from the run folders. More processes than cores shared the machine, so these minutes are an upper bound on each bench's CPU time. The command benches are not in the table: the model bench reported 2.2 to 2.3 CPU-minutes at each corner, the agreement bench took 8.6 CPU-minutes at tt when run alone, the flow about 3 CPU-minutes, and the two logic benches a few seconds. The three planted faults of the converter add about 3 CPU-minutes of conv runs and one agreement run.
 
-| Bench | Runs | CPU-minutes |
+| Bench | Runs | Minutes |
 |---|---|---|
-| dc8 | 8 | 37.1 |
-| mct_tran | 3 | 21.5 |
-| conv | 13 | 7.5 |
-| comparator | 3 | 3.5 |
-| ota_wakeup | 3 | 2.9 |
-| active | 1 | 2.8 |
-| ota | 3 | 2.1 |
-| wakeup | 3 | 2.0 |
-| powerdown | 2 | 0.6 |
-| array | 3 | 0.2 |
+| active | 1 | 3.8 |
+| comparator | 3 | 4.9 |
+| comparator_kick | 3 | 7.9 |
+| comparator_leakage | 1 | 3.3 |
+| conv | 13 | 9.8 |
+| dc8 | 8 | 38.5 |
+| mct_tran | 3 | 27.3 |
+| ota | 3 | 2.0 |
 | ota_offset | 10 | 0.1 |
-| all | | 80.4 |
+| ota_wakeup | 3 | 3.1 |
+| powerdown | 2 | 1.1 |
+| wakeup | 3 | 2.6 |
+| array | 3 | 0.2 |
+| all | | 104.4 |
 
-The comparator_kick and comparator_leakage benches came after that run. Timed alone with `time signoff sim`, the kick bench took 2.2 CPU-minutes at tt and the leakage bench 3.3 CPU-minutes at fast, so their three kick runs and one leakage run add about 10 CPU-minutes to the total.
-
-A conversion at 5 ns output steps gives the same codes as at 1 ns at every corner (dc8), so the benches print at 5 ns. The MSB test with two clocks between its steps is `make mct-tran-gap2`, outside CI.
+A conversion at 5 ns output steps gives the same codes as at 1 ns at every corner (dc8), so the benches print at 5 ns. Every converter bench limits its transient step to 1 ns, below the logic's 1.2 ns output delay (doc/failures.md). The MSB test with two clocks between its steps is `make mct-tran-gap2`, outside CI.
 
 ## Open items
 
-Every row of the specification that is not met yet, and every part not built yet, would stand in signoff/pending with its reason. The list is empty: the model, its agreement with the transistors, the logic's testbench, reset test and flow, and all four planted faults are built. The datasheet's plots are not made yet.
+Every row of the specification that is not met yet, and every part not built yet, would stand in signoff/pending with its reason. Every part of the specification is built: the model, its agreement with the transistors, the logic's testbench, reset test and flow, and all four planted faults. The list holds model_agreement, missed at 76.1 mV, and the CsR fault that must fail it. `make datasheet` draws the plots of doc/ from the run folders of `make test` (it needs matplotlib).

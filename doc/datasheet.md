@@ -156,6 +156,70 @@ Mismatch was run on dc8 with five fixed-seed samples at slow and at fast (`make 
 
 On the schematic array, before the array was drawn, the same run gave 0.39 to 0.89 LSB at slow and 0.39 to 1.11 LSB at fast (see the design review, D1). The comparator's offset over ten fixed-seed samples at tt has a standard deviation of 2.40 mV (`signoff sim signoff/horvan.toml comparator --corner tt --samples 10`, run on the comparator with its kick neutralisation); the comparator bench prints it as offset_mv with no row. Before the neutralisation the same seeds gave 2.53 mV; its devices sit last in the cell, so the other devices draw the same mismatch in both runs.
 
+## Real-number model
+
+The model (model/horvan_adc_model.sv) stands in for the analog part around the unchanged horvan_ctrl in Icarus, so that the logic's testbench, the ramp histogram of twenty mismatch instances and a spectrum can run in minutes. Each side of the array is solved from the charges on X and A with one capacitance for every unit, the bridge and the wiring that the extraction finds. The comparator decides on CMPCK with its offset and, when noise is on, its input-referred noise, and the test-mode integrator carries the OTA's finite gain, its offset and its settling in the PH2 window. model/README.md describes the equations and every parameter.
+
+The model bench (`signoff sim signoff/horvan.toml model --corner CORNER`) makes the block runs below at its corner, writes their results to model.params in its run folder and prints each with the run that gave it. The capacitances come from the extracted array and the kit's MIM at the corner, the OTA's gain and bandwidth from an AC run of the OTA in its PH2 loop, the offsets from ten fixed-seed runs each, and the noise from .noise. ngspice has no periodic noise analysis, so the comparator noise is an estimate: the input-referred density of its first stage held in evaluation, integrated over the 1/(2 x 2 ns) bandwidth of its 2 ns integration. The nominal comparator's trip point, a few tens of nV, enters as the nominal part's offset, because the first test-mode decision reads an integrator that sits at exactly zero.
+
+| Parameter | tt | slow | fast | Block run |
+|---|---|---|---|---|
+| unit capacitor | 10.56 fF | 11.57 fF | 9.54 fF | caps.sp, the kit's MIM at the corner |
+| unit mismatch | 0.39 % | 0.39 % | 0.39 % | caps_mismatch.sp, 200 units |
+| bridge with its wiring from A to X | 14.80 fF | 15.80 fF | 13.81 fF | extracted array |
+| X to ground, with the blocks' loads | 122.3 fF | 121.8 fF | 122.0 fF | extracted array and loads.sp |
+| A to ground, with the blocks' loads | 47.6 fF | 47.7 fF | 47.5 fF | extracted array and loads.sp |
+| OTA DC gain | 4384 | 6077 | 2490 | ota_ac.sp |
+| OTA gain-bandwidth product | 33.4 MHz | 25.4 MHz | 46.3 MHz | ota_ac.sp |
+| OTA offset, sigma | 1.12 mV | 1.11 mV | 1.11 mV | the ota_offset deck, seeds 1 to 10 |
+| comparator offset, sigma (first stage) | 2.24 mV | 2.20 mV | 2.55 mV | comparator_hold.sp, seeds 1 to 10 |
+| nominal comparator offset | 16 nV | 47 nV | -47 nV | comparator_trip.sp |
+| comparator noise, estimate | 0.21 mV | 0.43 mV | 0.16 mV | comparator_hold.sp, .noise |
+| sampling noise, differential | 0.16 mV | 0.17 mV | 0.18 mV | sampling_noise.sp, .noise |
+
+The figures come from the model bench in the run of `make test` on a clean clone of commit f82fe4b (model.params in each corner's run folder). The comparator noise at slow is twice that at tt with nearly the same transconductance of the pair, and the device that adds it has not been traced, so it is the least certain estimate.
+
+The bench then runs twenty mismatch instances, each with its own draw of every unit, the bridge, the OTA offset and the comparator offset. Each converts a ramp of 16 samples a code and runs the ten test measurements, and scripts/inl.py turns the counts into INL, which is compared with the histogram's INL under the same endpoint definition. The nominal part with noise converts a coherent sine of 127 cycles in 4096 samples at 0.5 dB below full scale.
+
+| Figure (model) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| inl_rms_error_lsb, worst of 20 instances | 0.049 | 0.048 | 0.048 | at most 0.3 LSB |
+| inl_max_error_lsb (stretch) | 0.160 | 0.132 | 0.146 | at most 0.6 LSB |
+| sndr_db (stretch, tt) | 58.6 | 55.6 | 58.9 | at least 58 dB |
+
+doc/model_linearity.png shows the DNL and INL of the worst instance at tt from its histogram and from its ten counts, and doc/model_spectrum.png the spectrum of the sine (both made by `make datasheet` from the same run).
+
+## Model against transistors
+
+The agreement bench runs the MSB test (TSEL 8) for 16 cycles on the transistors with the extracted array and on the model with the parameters of its own block runs, at tt, and compares the differential integrator output just before each decision. The row takes the largest difference over cycles 2 to 16, so that an array cut off from the integrator cannot agree by accident.
+
+| Cycle | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| transistors (mV) | 43.31 | 10.19 | -22.96 | 20.34 | -12.80 | 30.51 | -2.62 | -35.77 | 7.52 | 38.02 |
+| model (mV) | 43.13 | 10.06 | -22.97 | 20.19 | -12.85 | 30.30 | -2.76 | 40.37 | 7.31 | 37.64 |
+
+The values come from the run of `make test` on a clean clone of commit f82fe4b, and doc/agreement.png plots all 17 cycles. Up to cycle 8 the two agree within 0.22 mV. There the transistors decided 1 on -2.62 mV where the model decided 0, so cycle 9 differs by two CsR steps (76.1 mV) and the row is missed. With the logic's output delay at 1 ns instead of 1.2 ns (`signoff sim signoff/horvan.toml agreement --corner tt` on commit d912f9c) the same decision went the model's way and the largest difference over cycles 2 to 16 was 0.42 mV. The transistor comparator's decision on its integrator leg thus moves by a few mV with the timing of CMPCK against the integrator's own clock edges, which the model does not have. The cause is not traced yet, and the row stands in signoff/pending.
+
+## Logic
+
+The logic's testbench (rtl/tb/horvan_bench.sv, bench rtl_bench) runs horvan_ctrl around the ideal model in Icarus and counts failed checks. It converts every code at mid-code and inputs 0.05 LSB from the code edges, checks VALID once a conversion and TIDX 15 on every code, runs TSEL 15 (ten counts, TIDX 0 to 9 in order, TDONE after the tenth) and each single measurement, checks the counts of the nominal model (144 and 128) and saturation at 255 with an OTA offset pushed out of range, drops EN and asserts RST_N in a conversion and in a measurement, holds TEST high through reset, raises TEST one clock before EN and with it, and moves EN across 18 phases of the clock. The worst latency from EN to the first code is 14.5 clocks (1.208 us), with EN just after a rising clock edge. The reset test (rtl/tb/horvan_reset.sv, bench rtl_reset) drives reset with every input unknown and then known, and counts the output bits that are unknown afterwards.
+
+The logic goes through the kit's stock OpenROAD flow (`make flow`, bench flow) with one SDC for the 12 MHz clock and both of its edges, the slow and fast Liberty corners and a 5 % derate.
+
+| Figure | Value | Limit |
+|---|---|---|
+| rtl_bench failed checks | 0 | 0 |
+| rtl_reset unknown output bits | 0 | 0 |
+| route violations | 0 | 0 |
+| worst setup slack, slow and fast | 3.72 ns | at least 0 |
+| worst hold slack, slow and fast | 0.106 ns | at least 0 |
+
+The figures come from the run of `make test` on a clean clone of commit f82fe4b, in which the planted logic fault (TIDX names the next measurement) was caught by rtl_bench.
+
+## Tester flow
+
+A tester raises TEST with TSEL 15 while the converter is enabled, reads the ten counts that follow with VALID (TIDX names each), writes them as ten `TIDX COUNT` lines and runs `make inl CODES=FILE`, which writes the DNL and INL of every code to build/inl/linearity.csv and prints the largest of each.
+
 ## Measured figures
 
 The README holds the table of every row with its limit and its figure at each corner. The block figures that no row bounds are these, from the run of `make test` on a clean clone of commit d48b237 unless the last column names another run:

@@ -11,7 +11,8 @@ xinput vinp vinn bench_input vin=0.6
 .control
 set num_threads=1
 * The run is 400 clocks long; at reltol 1e-3 it takes half the time, and a
-* node error of 0.6 mV is a hundredth of an LSB at the integrator output.
+* node error of 0.6 mV is a hundredth of an LSB at the integrator output. The latch's
+* regeneration runs in short steps all the same (bench_decision_steps in sources.inc).
 option reltol=1e-3
 save xdut.xcore.cmpck xdut.xcore.rdn xdut.xcore.irst xdut.xcore.osp xdut.xcore.osn dvdd
 tran 5n 30u 0 1n uic

@@ -43,3 +43,19 @@ rstep step_src OUT 100
 vlevel level_src 0 {level*dvdd}
 rlevel level_src OUT 100
 .ends bench_level
+
+* time points through each comparator decision, on a node of their own
+* The comparator fires 2.5 ns after a rising edge of the undelayed bench clock (input
+* bridge 1 ns, logic 1.2 ns), and its latch regenerates with a time constant of 40 ps at
+* fast to 90 ps at slow (comparator bench), 3 to 6 ns after the edge. The transient's
+* error control let the step grow past 0.2 ns there, and one such step at reltol 1e-3
+* turned a decision on 2.6 mV over. Every corner of this wave, each 0.15 ns from 2.4 to
+* 6.6 ns after each edge, is a breakpoint, after which the step starts again at a tenth
+* of the gap, so the regeneration runs in steps under 0.1 ns.
+.subckt bench_decision_steps
+vsteps steps 0 pwl(0 0 2.40n 0 2.55n 1 2.70n 0 2.85n 1 3.00n 0 3.15n 1 3.30n 0 3.45n 1
++ 3.60n 0 3.75n 1 3.90n 0 4.05n 1 4.20n 0 4.35n 1 4.50n 0 4.65n 1 4.80n 0 4.95n 1 5.10n 0
++ 5.25n 1 5.40n 0 5.55n 1 5.70n 0 5.85n 1 6.00n 0 6.15n 1 6.30n 0 6.45n 1 6.60n 0
++ 83.3333n 0) r=0
+rsteps steps 0 1k
+.ends bench_decision_steps

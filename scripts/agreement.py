@@ -67,8 +67,9 @@ def main():
                             header, netlist, names + ["mct_lsb"])
     measured = [transistors[name] for name in names]
 
-    # the model with the parameters of its own block runs at this corner
-    params = model_bench.block_parameters(folder, header, netlist, environment("SIGNOFF_CORNER"))
+    # the model's nominal part with the parameters of its own block runs at this corner
+    params = model_bench.block_parameters(folder, header, netlist, environment("SIGNOFF_CORNER"),
+                                          nominal_only=True)
     modelled = model_trace(folder, params)
 
     print("cycle  transistors_mv  model_mv  difference_mv")

@@ -332,8 +332,12 @@ def sndr(codes):
     return 10 * math.log10(signal / rest), numpy is not None
 
 
-def block_parameters(folder, header, netlist, corner):
-    """Block runs at the corner; writes model.params in the folder, prints it and returns its path."""
+def block_parameters(folder, header, netlist, corner, nominal_only=False):
+    """Block runs at the corner; writes model.params in the folder, prints it and returns its path.
+
+    With nominal_only the spreads and noise are not run: they leave the model's nominal
+    part (instance 0 with the noise off) as it is, and the model keeps them at zero.
+    """
     blocks = os.path.join(folder, "blocks")
     params = {}
     sources = {}
@@ -350,13 +354,14 @@ def block_parameters(folder, header, netlist, corner):
     params["feedback_f"] = 8 * caps["unit_f"]
     sources["feedback_f"] = "caps.sp, 8 units"
 
-    spread = run_spice(os.path.join(blocks, "caps_mismatch"), "caps_mismatch.sp",
-                       read(os.path.join(DECKS, "caps_mismatch.sp")), mismatch_header(header, 1), netlist,
-                       ["unit_sigma"])
-    take(spread, ["unit_sigma"], "caps_mismatch.sp, 200 units, seed 1")
-    # the kit's MIM spread scales with the inverse square root of the area
-    params["bridge_sigma"] = spread["unit_sigma"] * 2.6 / 2.58
-    sources["bridge_sigma"] = "caps_mismatch.sp, scaled to 2.58 um"
+    if not nominal_only:
+        spread = run_spice(os.path.join(blocks, "caps_mismatch"), "caps_mismatch.sp",
+                           read(os.path.join(DECKS, "caps_mismatch.sp")), mismatch_header(header, 1), netlist,
+                           ["unit_sigma"])
+        take(spread, ["unit_sigma"], "caps_mismatch.sp, 200 units, seed 1")
+        # the kit's MIM spread scales with the inverse square root of the area
+        params["bridge_sigma"] = spread["unit_sigma"] * 2.6 / 2.58
+        sources["bridge_sigma"] = "caps_mismatch.sp, scaled to 2.58 um"
 
     # extracted array, and what the other blocks hang on X and A
     for name, value in array_parameters(netlist, caps["unit_f"], caps["bridge_cap_f"]).items():
@@ -377,32 +382,33 @@ def block_parameters(folder, header, netlist, corner):
                                      - 32 * caps["unit_f"] - caps["csr_f"])
     sources["summing_parasitic_f"] = f"ota_ac.sp, feedback factor {ota['ota_beta']:.4f}"
 
-    # offsets over fixed seeds, two runs at a time
-    ota_offset_deck = composed(os.path.join(ROOT, "benches", "ota_offset.sp"))
-    comparator_deck = read(os.path.join(DECKS, "comparator_hold.sp"))
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        ota_runs = [pool.submit(run_spice, os.path.join(blocks, f"ota_offset_{seed}"), "ota_offset.sp",
-                                ota_offset_deck, mismatch_header(header, seed), netlist, ["offset_mv"])
-                    for seed in range(1, SEEDS + 1)]
-        comparator_runs = [pool.submit(run_spice, os.path.join(blocks, f"comparator_{seed}"), "comparator_hold.sp",
-                                       comparator_deck, mismatch_header(header, seed), netlist,
-                                       ["comparator_offset_raw_v"])
-                           for seed in range(1, SEEDS + 1)]
-        ota_offsets = [run.result()["offset_mv"] * 1e-3 for run in ota_runs]
-        comparator_offsets = [run.result()["comparator_offset_raw_v"] for run in comparator_runs]
-    params["ota_offset_sigma_v"] = sigma(ota_offsets)
-    sources["ota_offset_sigma_v"] = f"ota_offset.sp, seeds 1 to {SEEDS}"
-    params["comparator_offset_sigma_v"] = sigma(comparator_offsets)
-    sources["comparator_offset_sigma_v"] = f"comparator_hold.sp, seeds 1 to {SEEDS}, first stage"
+    if not nominal_only:
+        # offsets over fixed seeds, two runs at a time
+        ota_offset_deck = composed(os.path.join(ROOT, "benches", "ota_offset.sp"))
+        comparator_deck = read(os.path.join(DECKS, "comparator_hold.sp"))
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            ota_runs = [pool.submit(run_spice, os.path.join(blocks, f"ota_offset_{seed}"), "ota_offset.sp",
+                                    ota_offset_deck, mismatch_header(header, seed), netlist, ["offset_mv"])
+                        for seed in range(1, SEEDS + 1)]
+            comparator_runs = [pool.submit(run_spice, os.path.join(blocks, f"comparator_{seed}"), "comparator_hold.sp",
+                                           comparator_deck, mismatch_header(header, seed), netlist,
+                                           ["comparator_offset_raw_v"])
+                               for seed in range(1, SEEDS + 1)]
+            ota_offsets = [run.result()["offset_mv"] * 1e-3 for run in ota_runs]
+            comparator_offsets = [run.result()["comparator_offset_raw_v"] for run in comparator_runs]
+        params["ota_offset_sigma_v"] = sigma(ota_offsets)
+        sources["ota_offset_sigma_v"] = f"ota_offset.sp, seeds 1 to {SEEDS}"
+        params["comparator_offset_sigma_v"] = sigma(comparator_offsets)
+        sources["comparator_offset_sigma_v"] = f"comparator_hold.sp, seeds 1 to {SEEDS}, first stage"
 
-    # noise, an estimate from .noise
-    comparator = run_spice(os.path.join(blocks, "comparator"), "comparator_hold.sp", comparator_deck, header,
-                           netlist, ["comparator_density_v_rthz"])
-    params["comparator_noise_v"] = comparator["comparator_density_v_rthz"] / math.sqrt(2 * COMPARATOR_INTEGRATION_S)
-    sources["comparator_noise_v"] = "comparator_hold.sp, .noise over 1/(2 x 2 ns)"
-    sampling = run_spice(os.path.join(blocks, "sampling_noise"), "sampling_noise.sp",
-                         read(os.path.join(DECKS, "sampling_noise.sp")), header, netlist, ["sampling_noise_v"])
-    take(sampling, ["sampling_noise_v"], "sampling_noise.sp, .noise")
+        # noise, an estimate from .noise
+        comparator = run_spice(os.path.join(blocks, "comparator"), "comparator_hold.sp", comparator_deck, header,
+                               netlist, ["comparator_density_v_rthz"])
+        params["comparator_noise_v"] = comparator["comparator_density_v_rthz"] / math.sqrt(2 * COMPARATOR_INTEGRATION_S)
+        sources["comparator_noise_v"] = "comparator_hold.sp, .noise over 1/(2 x 2 ns)"
+        sampling = run_spice(os.path.join(blocks, "sampling_noise"), "sampling_noise.sp",
+                             read(os.path.join(DECKS, "sampling_noise.sp")), header, netlist, ["sampling_noise_v"])
+        take(sampling, ["sampling_noise_v"], "sampling_noise.sp, .noise")
 
     # the nominal comparator's own offset, which settles the first test-mode decision
     # on an integrator that sits at exactly zero; the model's decision is 1 for input <= -offset
@@ -422,6 +428,8 @@ def block_parameters(folder, header, netlist, corner):
     print(f"parameters at {corner}, in {params_file}:")
     for name in sorted(params):
         print(f"  {name:28s} {params[name]:12.6g}   {sources[name]}")
+    if nominal_only:
+        print("  not run for the nominal part: the unit's spread, the offset spreads and the noise")
 
     return params_file
 

@@ -137,3 +137,7 @@ The first agreement run read 76.3 mV against the 10 mV limit, all of it in cycle
 ## Timestep too small with steps as long as the delay
 
 With steps limited to exactly the 1 ns delay, the next clean-clone run lost mct_tran at fast to the same collapse, at 16.83 us, while CLK crossed the input bridge's threshold and nothing analog moved. Icarus keeps the logic's time in 100 ps steps, so the time that d_cosim gets back for an output can lie up to 100 ps before the input event that caused it, and a step of 1 ns could still end more than the delay after it. The logic's output delay is now 1.2 ns with steps of at most 1 ns. A copy of the failing deck with the 1.2 ns delay ran past the failure to 17 us.
+
+## A test-mode decision turned over between two time points
+
+After the logic's delay became 1.2 ns, the agreement at tt read 76.1 mV: the transistors' eighth test-mode decision, on -2.62 mV at the integrator, went the other way from the model's, so cycle 9 differed by two CsR steps. A copy of the deck with the comparator's nodes saved showed the integrator and the gates still at -2.62 mV when CMPCK rose, and DP falling ahead of DN as it should; 0.80 ns after the edge OP led ON by 43 mV in the right direction, and at the next time point, 0.23 ns later, ON led OP by 178 mV. The latch regenerates with a time constant near 50 ps at tt, and at reltol 1e-3 the error control had let the step grow to more than four of them, so the integration, not the circuit, turned the decision over. With the delay at 1 ns the steps had fallen differently and the decision had come out right by chance. The same deck at reltol 1e-4 still took steps of up to 0.13 ns while the latch regenerated, and with trtol at 1 a step of 0.24 ns at the start of the first decision's regeneration turned that decision, an exact tie, over. Every converter bench now puts a breakpoint each 0.15 ns from 2.4 to 6.6 ns after each rising clock edge, where the comparator regenerates at every corner, so those steps stay under 0.08 ns: the integrator values then agree within 0.2 mV with a run at reltol 1e-4 with the same breakpoints, the agreement reads 0.41 mV, and dc8 at tt gives the same eight codes as before in 25 % more time.

@@ -6,6 +6,8 @@ Horvan one conversion of a DC input after enable
 .include circuits/ota.spice
 .include circuits/integrator.spice
 .include benches/converter.inc
+* short steps through every decision (sources.inc)
+xsteps bench_decision_steps
 xdut vinp vinn vrefp vrefn vcm clk rst_n en test tsel3 tsel2 tsel1 tsel0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid tidx3 tidx2 tidx1 tidx0 tdone
 + avdd dvdd horvan_adc

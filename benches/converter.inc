@@ -5,7 +5,6 @@
 xsupply avdd dvdd bench_supply
 xrefs vrefp vrefn vcm bench_refs
 xclock clk bench_clock
-xsteps bench_decision_steps
 xreset rst_n bench_step t=20n from=0 to=1
 
 * enable, test request and measurement select; decks override the defaults

@@ -8,6 +8,12 @@ xdut vinp vinn vrefp vrefn vcm clk rst_n en test tsel3 tsel2 tsel1 tsel0
 .param tsel={bit} test_at=200n test_to=1
 xinput vinp vinn bench_input vin=0.6
 
+* short steps through each test-mode decision (sources.inc). A decision comes on the
+* rising edge of clock 16 m + decide_clock, which the deck sets; the loop below fails
+* the bench if any of its 17 decisions comes elsewhere.
+xsteps bench_decision_steps period={16*83.3333n} at={decide_clock*83.3333n}
+.csparam decide_clock={decide_clock}
+
 .control
 set num_threads=1
 * The run is 400 clocks long; at reltol 1e-3 it takes half the time, and a
@@ -28,6 +34,18 @@ meas tran trelease when v(xdut.xcore.irst)=$&half fall=1
 * captured: a latch that is still resolving when CMPCK falls can settle the
 * other way a few ns later, so Q read after the edge can disagree.
 let ones = 0
+let missed = 0
+let period = 16*83.3333e-9
+foreach cycle 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+  meas tran tread when v(xdut.xcore.cmpck)=$&half rise=$cycle td=$&trelease
+  let late = tread - period*floor(tread/period) - decide_clock*83.3333e-9
+  if late < 2.4e-9
+    let missed = missed + 1
+  end
+  if late > 3.0e-9
+    let missed = missed + 1
+  end
+end
 foreach cycle 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   meas tran tread when v(xdut.xcore.cmpck)=$&half rise=$cycle td=$&trelease
   let tbefore = tread - 1n
@@ -53,9 +71,14 @@ let k_lsb = 0.6/128
 let transition = (integrator/k_lsb + 8*(2*ones - 16))/16
 let error = abs(transition - 1)
 let integrator_mv = 1000*integrator
-echo "ones = $&ones"
-echo "integrator_before_mv_17 = $&integrator_mv"
-echo "integrator_mv = $&integrator_mv"
-echo "mct_lsb = $&transition"
-echo "mct_error_lsb = $&error"
+echo "decision_steps_missed = $&missed"
+if missed > 0
+  echo "error: $&missed decisions came outside the short steps, so no figure is given"
+else
+  echo "ones = $&ones"
+  echo "integrator_before_mv_17 = $&integrator_mv"
+  echo "integrator_mv = $&integrator_mv"
+  echo "mct_lsb = $&transition"
+  echo "mct_error_lsb = $&error"
+end
 .endc

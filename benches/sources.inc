@@ -44,18 +44,18 @@ vlevel level_src 0 {level*dvdd}
 rlevel level_src OUT 100
 .ends bench_level
 
-* time points through each comparator decision, on a node of their own
-* The comparator fires 2.5 ns after a rising edge of the undelayed bench clock (input
+* time points through comparator decisions, on a node of their own
+* The comparator fires about 2.6 ns after a rising edge of the bench clock (input
 * bridge 1 ns, logic 1.2 ns), and its latch regenerates with a time constant of 40 ps at
-* fast to 90 ps at slow (comparator bench), 3 to 6 ns after the edge. The transient's
+* fast to 90 ps at slow (comparator bench), 2.8 to 5.6 ns after the edge. The transient's
 * error control let the step grow past 0.2 ns there, and one such step at reltol 1e-3
-* turned a decision on 2.6 mV over. Every corner of this wave, each 0.15 ns from 2.4 to
-* 6.6 ns after each edge, is a breakpoint, after which the step starts again at a tenth
-* of the gap, so the regeneration runs in steps under 0.1 ns.
-.subckt bench_decision_steps
-vsteps steps 0 pwl(0 0 2.40n 0 2.55n 1 2.70n 0 2.85n 1 3.00n 0 3.15n 1 3.30n 0 3.45n 1
-+ 3.60n 0 3.75n 1 3.90n 0 4.05n 1 4.20n 0 4.35n 1 4.50n 0 4.65n 1 4.80n 0 4.95n 1 5.10n 0
-+ 5.25n 1 5.40n 0 5.55n 1 5.70n 0 5.85n 1 6.00n 0 6.15n 1 6.30n 0 6.45n 1 6.60n 0
-+ 83.3333n 0) r=0
+* turned a decision on 2.6 mV over. Every corner of this wave, each 0.15 ns from 2.6 to
+* 5.75 ns after the clock edge at time at and again each period later, is a breakpoint,
+* after which the step starts again at a tenth of the gap, so the regeneration runs in
+* steps of at most 0.08 ns. The defaults put them after every clock edge.
+.subckt bench_decision_steps period=83.3333n at=0
+vsteps steps 0 pwl(0 0 2.60n 0 2.75n 1 2.90n 0 3.05n 1 3.20n 0 3.35n 1 3.50n 0 3.65n 1
++ 3.80n 0 3.95n 1 4.10n 0 4.25n 1 4.40n 0 4.55n 1 4.70n 0 4.85n 1 5.00n 0 5.15n 1 5.30n 0
++ 5.45n 1 5.60n 0 5.75n 1 {period} 0) r=0 td={at}
 rsteps steps 0 1k
 .ends bench_decision_steps

@@ -133,10 +133,11 @@ Findings of the second reading
        the integrator ends near 0 mV just as a healthy one does.
      - high
      - Our own row test_mode_transition holds the measured MSB transition to
-       at least 0.5 LSB at every corner. The agreement bench, when it is
-       built, compares the integrator over cycles 2 to 16, not the 16th
-       alone.
-     - The row is met at every corner, the least being 0.97 LSB at fast.
+       at least 0.5 LSB at every corner. The agreement bench compares the
+       integrator over cycles 2 to 16, not the 16th alone.
+     - The row is met at every corner, the least being 0.98 LSB at fast, and
+       model_agreement at tt with 0.38 mV, in the clean-clone run of
+       3ef88c1. The planted CsR fault fails model_agreement in that run.
    * - S2
      - A code that was running when TEST rose went out with TIDX 0, which
        also names capacitor 0, and TDONE never rose for a single
@@ -144,7 +145,9 @@ Findings of the second reading
      - medium
      - TIDX is 15 whenever DOUT holds no test count, and TDONE rises after
        the last measurement that TSEL selected.
-     - The logic does both. The RTL bench that checks them is not built yet.
+     - The logic does both, and rtl_bench checks TIDX on every result and
+       TDONE after the last selected measurement: 0 failures in the
+       clean-clone run of 3ef88c1.
    * - S3
      - With DVDD allowed 0.24 V below AVDD, gates on AVDD driven from DVDD
        levels conduct in power-down.
@@ -249,14 +252,15 @@ saved. Unless a row names another run, "where it stands" quotes the run of
      - The synchroniser's last stages reset to 1, and acceptance is gated by
        the synchronised EN.
      - A scratch Icarus bench showed both cases fixed (no TEN after a reset
-       with TEST high; both edges start one run). The RTL bench that keeps
-       them is not built yet.
+       with TEST high; both edges start one run). rtl_bench keeps both cases
+       (groups test_through_reset and test_and_en): 0 failures in the
+       clean-clone run of 3ef88c1.
    * - D12
      - Up to ten flops captured the comparator's Q on one edge.
      - medium
      - In test mode one flop captures Q and the count follows it. In
        conversion mode Q is read about 40 ns after the decision starts.
-     - The comparator bench prints the resolve time at slow: 4.2 ns for 1 mV, 4.7 ns for 10 uV and 5.2 ns for 0.1 uV after CMPCK rises, with a regeneration time constant of 99 ps. Q is read 41 ns after the edge. Extrapolating the regeneration, an input above about 1e-159 V has resolved by then, far below the comparator's noise, so the flops that read Q on that edge see a settled level (``signoff sim signoff/horvan.toml comparator --corner slow``).
+     - The comparator bench prints the resolve time at slow: 3.7 ns for 1 mV, 4.1 ns for 10 uV and 4.5 ns for 0.1 uV after CMPCK rises, with a regeneration time constant of 93 ps. Q is read 41 ns after the edge. Extrapolating the regeneration, an input above about 1e-173 V has resolved by then, far below the comparator's noise, so the flops that read Q on that edge see a settled level (comparator bench at slow in the clean-clone run of 3ef88c1).
    * - D13
      - The wakeup bench raised EN on the best clock phase.
      - low

@@ -33,14 +33,14 @@ Everything here is hand-written SPICE on the kit's devices, a SystemVerilog stat
 
 ## Results
 
-Every figure below comes from the run of `make test` on a clean clone of commit f82fe4b (`.ci/run` with an empty HOME), with the capacitor array extracted from its drawing and every other block on its schematic. That run repeats, for each row, the bench runs that `signoff sim signoff/horvan.toml BENCH --corner CORNER` makes (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -20 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). Its one miss is model_agreement, which stands in signoff/pending with its reason, and with it the planted CsR fault that must fail that row. `signoff run` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and this run ended SIGNOFF FAIL on that row, before it was listed.
+Every figure below comes from the run of `make test` on a clean clone of commit 3ef88c1 (`.ci/run` with an empty HOME), with the capacitor array extracted from its drawing and every other block on its schematic. That run repeats, for each row, the bench runs that `signoff sim signoff/horvan.toml BENCH --corner CORNER` makes (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -20 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). Every row is met. `signoff run` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and this run ended SIGNOFF PASS for the converter and for the drawn array, with signoff/pending empty.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | conversion_typical | conv.code_error_lsb at 0.305, 0.45, 0.6, 0.75, 0.895 V | at most 1 LSB | 0.03, 0.5, 0.5, 0.5, 0.03 | | |
 | conversion | conv.code_error_lsb at 0.31, 0.6, 0.89 V | at most 1 LSB | 0.43, 0.5, 0.43 | 0.43, 0.5, 0.43 | 0.43, 0.5, 0.43 |
 | linearity | dc8.max_error_lsb | at most 2 LSB | 0.46 | 0.46 | 0.46 |
-| linearity_mismatch | dc8.max_error_lsb, worst of 5 samples | at most 2 LSB | 0.46 | | |
+| linearity_mismatch | dc8.max_error_lsb, worst of 5 samples | at most 2 LSB | 0.57 | | |
 | wakeup | wakeup.enable_to_code_us, EN just after a clock edge | at most 2 us | 1.21 | 1.21 | 1.21 |
 | active_current | active.supply_current_ua | at most 50 uA | 3.85 | | |
 | powerdown_current | powerdown.leakage_na | at most 500 nA | | | 69.9 |
@@ -50,7 +50,7 @@ Every figure below comes from the run of `make test` on a clean clone of commit 
 | ota_startup | ota_wakeup.settle_us | at most 5 us | 0.83 | 1.00 | 0.83 |
 | test_mode | mct_tran.mct_error_lsb | at most 1 LSB | 0.07 | 0.14 | 0.02 |
 | inl_estimate | model.inl_rms_error_lsb (model) | at most 0.3 LSB | 0.049 | 0.048 | 0.048 |
-| model_agreement | agreement.integrator_error_mv (model against transistors) | at most 10 mV | 76.1, missed | | |
+| model_agreement | agreement.integrator_error_mv (model against transistors) | at most 10 mV | 0.38 | | |
 | logic_bench | rtl_bench.failures | 0 | 0 | | |
 | logic_reset | rtl_reset.unknown_outputs | 0 | 0 | | |
 | logic_routed | flow.route_violations | 0 | 0 | | |
@@ -69,9 +69,9 @@ Rows of our own:
 | comparator_kick | comparator_kick.kick_shift_mv | within 0.1 mV | 0.043 | 0.000 | 0.056 |
 | comparator_leakage | comparator_leakage.droop_lsb | at most 0.25 LSB | | | 0.170 |
 
-The drawn array has its own sign-off, `signoff run signoff/cdac_array.toml`, which gave SIGNOFF PASS in the same run: zero DRC errors, LVS matched, the planted layout fault caught by LVS, and array_linearity (array.max_error_lsb, at most 2 LSB) at every corner. Three planted faults were run in the converter's sign-off: the uncrossed N-side switches (conversion_typical) and the logic fault (logic_bench) were caught; the CsR fault could not be judged while model_agreement is missed.
+The drawn array has its own sign-off, `signoff run signoff/cdac_array.toml`, which gave SIGNOFF PASS in the same run: zero DRC errors, LVS matched, the planted layout fault caught by LVS, and array_linearity (array.max_error_lsb, at most 2 LSB) at every corner. Three planted faults were run in the converter's sign-off, and each was caught: the uncrossed N-side switches by conversion_typical, the logic fault by logic_bench, and CsR drawn at a full unit by model_agreement.
 
-The model's agreement with the transistors in the MSB test is 0.42 mV at tt when the logic's output delay is 1 ns (`signoff sim signoff/horvan.toml agreement --corner tt` on commit d912f9c). In the run above, with 1.2 ns, the transistors' eighth decision, on -2.62 mV of integrator output, went the other way from the model's, and the integrators part by two CsR steps from cycle 9 on (doc/agreement.png shows the cycles). The comparator's decision on its integrator leg moves with that timing by a few mV, which the model lacks; it is not traced yet.
+The model's agreement with the transistors in the MSB test is 0.38 mV at tt over cycles 2 to 16 (doc/agreement.png shows the cycles). An earlier run read 76.1 mV because one latch decision, on -2.62 mV at the integrator, had been turned over by a 0.23 ns transient step; the benches that judge decisions now place short steps through each one (doc/failures.md). The same change moved one code of dc8's mismatch sample 2 from 439 to 438, and a run of that sample at reltol 1e-5 with a breakpoint every 0.1 ns also gives 438, so linearity_mismatch reads 0.57 LSB where it read 0.46 LSB.
 
 ## Commands
 
@@ -98,27 +98,27 @@ The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Ver
 
 ## Run time
 
-The whole of `.ci/run` took 127.7 CPU-minutes (user time) and 20 minutes on 8 cores in the run of commit f82fe4b. The table gives the wall time of each deck bench's runs in that run, printed by `python3 scripts/bench_times.py build/signoff/horvan build/signoff/cdac_array` from the run folders. More processes than cores shared the machine, so these minutes are an upper bound on each bench's CPU time. The command benches are not in the table: the model bench reported 2.2 to 2.3 CPU-minutes at each corner, the agreement bench took 8.6 CPU-minutes at tt when run alone, the flow about 3 CPU-minutes, and the two logic benches a few seconds. The three planted faults of the converter add about 3 CPU-minutes of conv runs and one agreement run.
+The whole of `.ci/run` took 164.3 CPU-minutes (user time) and 32 minutes on 8 cores in the run of commit 3ef88c1: under the 180 CPU-minutes that CI allows, but above the 150 we aim at, because the breakpoints through each decision in conv and dc8 (doc/failures.md) cost about a quarter more on those benches. The table gives the wall time of each deck bench's runs in that run, printed by `python3 scripts/bench_times.py build/signoff/horvan build/signoff/cdac_array` from the run folders. More processes than cores shared the machine, so these minutes are an upper bound on each bench's CPU time. The command benches are not in the table: in the same run the model bench reported 2.3 CPU-minutes at each corner, the agreement bench took 11.0 minutes at tt (one transistor run and single-threaded block runs), the flow 2.7 minutes and the two logic benches a few seconds. The three planted faults of the converter took 11.4 minutes of wall time, most of it one agreement run and the conv runs.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| active | 1 | 3.8 |
-| comparator | 3 | 4.9 |
-| comparator_kick | 3 | 7.9 |
-| comparator_leakage | 1 | 3.3 |
-| conv | 13 | 9.8 |
-| dc8 | 8 | 38.5 |
-| mct_tran | 3 | 27.3 |
-| ota | 3 | 2.0 |
-| ota_offset | 10 | 0.1 |
-| ota_wakeup | 3 | 3.1 |
+| active | 1 | 4.1 |
+| comparator | 3 | 5.5 |
+| comparator_kick | 3 | 9.2 |
+| comparator_leakage | 1 | 4.0 |
+| conv | 13 | 13.2 |
+| dc8 | 8 | 51.2 |
+| mct_tran | 3 | 33.2 |
+| ota | 3 | 1.9 |
+| ota_offset | 10 | 0.2 |
+| ota_wakeup | 3 | 3.8 |
 | powerdown | 2 | 1.1 |
-| wakeup | 3 | 2.6 |
+| wakeup | 3 | 2.2 |
 | array | 3 | 0.2 |
-| all | | 104.4 |
+| all | | 129.7 |
 
-A conversion at 5 ns output steps gives the same codes as at 1 ns at every corner (dc8), so the benches print at 5 ns. Every converter bench limits its transient step to 1 ns, below the logic's 1.2 ns output delay (doc/failures.md). The MSB test with two clocks between its steps is `make mct-tran-gap2`, outside CI.
+A conversion at 5 ns output steps gives the same codes as at 1 ns at every corner (dc8), so the benches print at 5 ns. Every converter bench limits its transient step to 1 ns, below the logic's 1.2 ns output delay, and conv, dc8 and the MSB test add breakpoints each 0.15 ns through the comparator's regeneration after the clock edges that bring a decision (benches/sources.inc, doc/failures.md). The MSB test with two clocks between its steps is `make mct-tran-gap2`, outside CI.
 
 ## Open items
 
-Every row of the specification that is not met yet, and every part not built yet, would stand in signoff/pending with its reason. Every part of the specification is built: the model, its agreement with the transistors, the logic's testbench, reset test and flow, and all four planted faults. The list holds model_agreement, missed at 76.1 mV, and the CsR fault that must fail it. `make datasheet` draws the plots of doc/ from the run folders of `make test` (it needs matplotlib).
+Every row of the specification that is not met yet, and every part not built yet, would stand in signoff/pending with its reason. Every part of the specification is built: the model, its agreement with the transistors, the logic's testbench, reset test and flow, and all four planted faults. Every row is met, and the list is empty. `make datasheet` draws the plots of doc/ from the run folders of `make test` (it needs matplotlib).

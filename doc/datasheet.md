@@ -124,14 +124,14 @@ The table comes from one transient at the fast corner (ff, 1.32 V, 85 C) with EN
 |---|---|
 | AVDD: sampler | 0.98 |
 | AVDD: bottom-plate switches (18) | 35.3 |
-| AVDD: comparator | 4.41 |
+| AVDD: comparator | 5.55 |
 | AVDD: integrator and OTA | 26.6 |
 | VREFP | 0.13 |
 | VREFN | 0.002 |
 | VCM | 1.32 |
-| total | 68.7 |
+| total | 69.9 |
 
-The limit is 500 nA. With DVDD at 1.08 V and AVDD at 1.32 V, the widest split the supply ranges allow, the total is 71.4 nA (`--at dvdd=1.08`). Both figures come from the run of `make test` on a clean clone of commit d48b237.
+The limit is 500 nA. With DVDD at 1.08 V and AVDD at 1.32 V, the widest split the supply ranges allow, the total is 72.5 nA (`--at dvdd=1.08`). Both figures come from the run of `make test` on a clean clone of commit 3ef88c1.
 
 ## Crossings and mismatch
 
@@ -177,7 +177,7 @@ The model bench (`signoff sim signoff/horvan.toml model --corner CORNER`) makes 
 | comparator noise, estimate | 0.21 mV | 0.43 mV | 0.16 mV | comparator_hold.sp, .noise |
 | sampling noise, differential | 0.16 mV | 0.17 mV | 0.18 mV | sampling_noise.sp, .noise |
 
-The figures come from the model bench in the run of `make test` on a clean clone of commit f82fe4b (model.params in each corner's run folder). The comparator noise at slow is twice that at tt with nearly the same transconductance of the pair, and the device that adds it has not been traced, so it is the least certain estimate.
+The figures come from the model bench in the run of `make test` on a clean clone of commit 3ef88c1 (model.params in each corner's run folder). The comparator noise at slow is twice that at tt with nearly the same transconductance of the pair, and the device that adds it has not been traced, so it is the least certain estimate.
 
 The bench then runs twenty mismatch instances, each with its own draw of every unit, the bridge, the OTA offset and the comparator offset. Each converts a ramp of 16 samples a code and runs the ten test measurements, and scripts/inl.py turns the counts into INL, which is compared with the histogram's INL under the same endpoint definition. The nominal part with noise converts a coherent sine of 127 cycles in 4096 samples at 0.5 dB below full scale.
 
@@ -195,10 +195,12 @@ The agreement bench runs the MSB test (TSEL 8) for 16 cycles on the transistors 
 
 | Cycle | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| transistors (mV) | 43.31 | 10.19 | -22.96 | 20.34 | -12.80 | 30.51 | -2.62 | -35.77 | 7.52 | 38.02 |
+| transistors (mV) | 43.31 | 10.19 | -22.96 | 20.34 | -12.81 | 30.50 | -2.64 | 40.67 | 7.54 | 38.03 |
 | model (mV) | 43.13 | 10.06 | -22.97 | 20.19 | -12.85 | 30.30 | -2.76 | 40.37 | 7.31 | 37.64 |
 
-The values come from the run of `make test` on a clean clone of commit f82fe4b, and doc/agreement.png plots all 17 cycles. Up to cycle 8 the two agree within 0.22 mV. There the transistors decided 1 on -2.62 mV where the model decided 0, so cycle 9 differs by two CsR steps (76.1 mV) and the row is missed. With the logic's output delay at 1 ns instead of 1.2 ns (`signoff sim signoff/horvan.toml agreement --corner tt` on commit d912f9c) the same decision went the model's way and the largest difference over cycles 2 to 16 was 0.42 mV. The transistor comparator's decision on its integrator leg thus moves by a few mV with the timing of CMPCK against the integrator's own clock edges, which the model does not have. The cause is not traced yet, and the row stands in signoff/pending.
+The values come from the run of `make test` on a clean clone of commit 3ef88c1, and doc/agreement.png plots all 17 cycles. The largest difference over cycles 2 to 16 is 0.38 mV, in cycle 16, against the 10 mV limit, and in every cycle the model's integrator sits 0.01 to 0.38 mV below the transistors'. Cycle 1 reads an integrator at exactly zero, a tie that both break the same way, the model with the nominal comparator's trip point. The same run with CsR drawn at a full unit (the planted fault, run by the same sign-off) reads 76.6 mV, so the row fails with it.
+
+The transistor side resolves each latch decision in steps under 0.08 ns. Without them, at reltol 1e-3, a 0.23 ns step in the regeneration once turned the eighth decision, on -2.62 mV, over, and the two parted by two CsR steps (doc/failures.md).
 
 ## Logic
 
@@ -214,7 +216,7 @@ The logic goes through the kit's stock OpenROAD flow (`make flow`, bench flow) w
 | worst setup slack, slow and fast | 3.72 ns | at least 0 |
 | worst hold slack, slow and fast | 0.106 ns | at least 0 |
 
-The figures come from the run of `make test` on a clean clone of commit f82fe4b, in which the planted logic fault (TIDX names the next measurement) was caught by rtl_bench.
+The figures come from the run of `make test` on a clean clone of commit 3ef88c1, in which the planted logic fault (TIDX names the next measurement) was caught by rtl_bench.
 
 ## Tester flow
 
@@ -222,22 +224,22 @@ A tester raises TEST with TSEL 15 while the converter is enabled, reads the ten 
 
 ## Measured figures
 
-The README holds the table of every row with its limit and its figure at each corner. The block figures that no row bounds are these, from the run of `make test` on a clean clone of commit d48b237 unless the last column names another run:
+The README holds the table of every row with its limit and its figure at each corner. The block figures that no row bounds are these, from the run of `make test` on a clean clone of commit 3ef88c1 unless the last column names another run:
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
 | OTA gain-bandwidth product, from the PH2 gain at 1 MHz | 33.4 MHz | 25.4 MHz | 46.3 MHz | `signoff sim signoff/horvan.toml ota` |
 | OTA slope of a 0.48 V output step, 20 to 80 % | 2.6 V/us | 2.1 V/us | 3.5 V/us | same |
 | OTA and bias current in test mode | 24.8 uA | 14.4 uA | 46.1 uA | same |
-| comparator resolve time, CMPCK to 90 % of Q, for 1 mV | 2.4 ns | 4.2 ns | 1.8 ns | `signoff sim signoff/horvan.toml comparator` |
-| the same for 0.1 uV | 2.9 ns | 5.2 ns | 2.2 ns | same |
-| comparator regeneration time constant | 51 ps | 99 ps | 39 ps | same |
+| comparator resolve time, CMPCK to 90 % of Q, for 1 mV | 2.3 ns | 3.7 ns | 1.7 ns | `signoff sim signoff/horvan.toml comparator` |
+| the same for 0.1 uV | 2.8 ns | 4.5 ns | 2.1 ns | same |
+| comparator regeneration time constant | 53 ps | 93 ps | 40 ps | same |
 | comparator offset, sigma of 10 fixed-seed samples | 2.40 mV | | | `signoff sim signoff/horvan.toml comparator --corner tt --samples 10` |
 | trip-point shift when capacitor 8 switches (kick on the floating array, row comparator_kick) | 0.043 mV | 0.000 mV | 0.056 mV | `signoff sim signoff/horvan.toml comparator_kick --corner tt,slow,fast` |
 | droop of X from the deciding gates' leakage over a conversion at 0.31 and 0.89 V (row comparator_leakage) | | | 0.170 LSB | `signoff sim signoff/horvan.toml comparator_leakage --corner fast` |
-| MSB transition in test mode (mct_tran) | 1.065 LSB | 1.142 LSB | 0.975 LSB | `make mct-tran` at each corner |
-| MSB transition of the array bench | 1.040 LSB | 1.116 LSB | 0.952 LSB | `signoff run signoff/cdac_array.toml` |
+| MSB transition in test mode (mct_tran) | 1.065 LSB | 1.142 LSB | 0.976 LSB | `make mct-tran` at each corner |
+| MSB transition of the array bench | 1.040 LSB | 1.118 LSB | 0.952 LSB | `signoff run signoff/cdac_array.toml` |
 
-Q is captured on the falling clock edge, about 40 ns after CMPCK rises at the comparator. Extrapolating the regeneration at slow, any input above about 1e-159 V has resolved by then, so the flops that read Q on that edge (UP, DN, the code bit and, in test mode, the one decision flop that the count follows) see a settled level. When the tail turns on, the input pair's gates draw about 15 fC from the floating top plates, and because a moved capacitor's bottom plates hang on VREFP through a PMOS on one side and on VREFN through an NMOS on the other, part of that kick used to reach the decision as a code-dependent offset of 0.22 mV at tt. A node NK, two inverters after CMPCK so that it rises as TAIL falls, returns over half the charge to each gate through a 2.2 um MIM capacitor, and the shift is now within 0.06 mV at every corner. The test mode cannot see this shift, because it reads the integrator, so it has a row of its own on the comparator_kick bench, which loads X with the sampler, the switches and the extracted array as the converter does.
+Q is captured on the falling clock edge, about 40 ns after CMPCK rises at the comparator. Extrapolating the regeneration at slow, any input above about 1e-173 V has resolved by then, so the flops that read Q on that edge (UP, DN, the code bit and, in test mode, the one decision flop that the count follows) see a settled level. When the tail turns on, the input pair's gates draw about 15 fC from the floating top plates, and because a moved capacitor's bottom plates hang on VREFP through a PMOS on one side and on VREFN through an NMOS on the other, part of that kick used to reach the decision as a code-dependent offset of 0.22 mV at tt. A node NK, two inverters after CMPCK so that it rises as TAIL falls, returns over half the charge to each gate through a 2.2 um MIM capacitor, and the shift is now within 0.06 mV at every corner. The test mode cannot see this shift, because it reads the integrator, so it has a row of its own on the comparator_kick bench, which loads X with the sampler, the switches and the extracted array as the converter does.
 
-At fast, 85 C, the comparator's input pair leaks into X through its gates: about 0.25 nA a side at 0.6 V while it evaluates, 2.3 nA on a side at 0.9 V, and 0.05 nA in reset. It is above the 20 pA budget of the plan. Its cost was measured on the comparator_leakage bench, which converts 0.31 V and 0.89 V on the floating extracted array with the capacitors moved as the logic moves them (codes 17 and 1006), once with the comparator deciding and once held in reset, and compares X_P - X_N before the tenth decision: 0.17 LSB at fast, referred to the input, under the quarter LSB that would call for another pair. The leakage in reset is in both runs and is not counted. The comparator's noise has not been estimated from .noise yet.
+At fast, 85 C, the comparator's input pair leaks into X through its gates: about 0.25 nA a side at 0.6 V while it evaluates, 2.3 nA on a side at 0.9 V, and 0.05 nA in reset. It is above the 20 pA budget of the plan. Its cost was measured on the comparator_leakage bench, which converts 0.31 V and 0.89 V on the floating extracted array with the capacitors moved as the logic moves them (codes 17 and 1006), once with the comparator deciding and once held in reset, and compares X_P - X_N before the tenth decision: 0.17 LSB at fast, referred to the input, under the quarter LSB that would call for another pair. The leakage in reset is in both runs and is not counted. The comparator's noise is estimated from .noise by the model bench (Real-number model above).

@@ -140,4 +140,4 @@ With steps limited to exactly the 1 ns delay, the next clean-clone run lost mct_
 
 ## A test-mode decision turned over between two time points
 
-After the logic's delay became 1.2 ns, the agreement at tt read 76.1 mV: the transistors' eighth test-mode decision, on -2.62 mV at the integrator, went the other way from the model's, so cycle 9 differed by two CsR steps. A copy of the deck with the comparator's nodes saved showed the integrator and the gates still at -2.62 mV when CMPCK rose, and DP falling ahead of DN as it should; 0.80 ns after the edge OP led ON by 43 mV in the right direction, and at the next time point, 0.23 ns later, ON led OP by 178 mV. The latch regenerates with a time constant near 50 ps at tt, and at reltol 1e-3 the error control had let the step grow to more than four of them, so the integration, not the circuit, turned the decision over. With the delay at 1 ns the steps had fallen differently and the decision had come out right by chance. The same deck at reltol 1e-4 still took steps of up to 0.13 ns while the latch regenerated, and with trtol at 1 a step of 0.24 ns at the start of the first decision's regeneration turned that decision, an exact tie, over. The benches that judge decisions now put a breakpoint each 0.15 ns from 2.6 to 5.75 ns after a rising clock edge, where the comparator regenerates at every corner, so those steps stay under 0.08 ns: conv and dc8 after every edge, and the MSB test after the one edge of each 16-clock cycle on which the test-mode decision comes, checking that all 17 decisions came there. With breakpoints after every edge, the integrator values agreed within 0.2 mV with a run at reltol 1e-4, and with the final window the agreement reads 0.38 mV. dc8 gives the same codes as before at tt and in four of its five mismatch samples; in sample 2 the fourth code moved from 439 to 438 (0.46 to 0.57 LSB after offset and gain), and a run of that sample at reltol 1e-5 with a breakpoint every 0.1 ns from 2.2 to 6.6 ns gives 438 too, so the earlier code was the integration's. A tighter chgtol, which makes the error control watch the latch's femtofarad nodes, cost 1.8 times the run time on the MSB test and 2.4 times on dc8. A first version put the breakpoints after every edge in every converter bench and took `make test` from 135 to 185 CPU-minutes, most of it in the MSB test, where only one edge in 16 brings a decision.
+After the logic's delay became 1.2 ns, the agreement at tt read 76.1 mV: the transistors' eighth test-mode decision, on -2.62 mV at the integrator, went the other way from the model's, so cycle 9 differed by two CsR steps. A copy of the deck with the comparator's nodes saved showed the integrator and the gates still at -2.62 mV when CMPCK rose, and DP falling ahead of DN as it should; 0.80 ns after the edge OP led ON by 43 mV in the right direction, and at the next time point, 0.23 ns later, ON led OP by 178 mV. The latch regenerates with a time constant near 50 ps at tt, and at reltol 1e-3 the error control had let the step grow to more than four of them, so the integration, not the circuit, turned the decision over. With the delay at 1 ns the steps had fallen differently and the decision had come out right by chance. The same deck at reltol 1e-4 still took steps of up to 0.13 ns while the latch regenerated, and with trtol at 1 a step of 0.24 ns at the start of the first decision's regeneration turned that decision, an exact tie, over. The benches that judge decisions now put a breakpoint each 0.15 ns from 2.6 to 5.75 ns after a rising clock edge, where the comparator regenerates at every corner, so those steps stay under 0.08 ns: conv and dc8 after every edge, and the MSB test after the one edge of each 16-clock cycle on which the test-mode decision comes, checking that all 17 decisions came there. With breakpoints after every edge, the integrator values agreed within 0.2 mV with a run at reltol 1e-4, and with the final window the agreement reads 0.38 mV. dc8 gives the same codes as before at tt and in four of its five mismatch samples; in sample 2 the fourth code moved from 439 to 438 (0.46 to 0.57 LSB after offset and gain), and a run of that sample at reltol 1e-5 with a breakpoint every 0.1 ns from 2.2 to 6.6 ns gives 438 too, so the earlier code was the integration's. A tighter chgtol, which makes the error control watch the latch's femtofarad nodes, cost 1.8 times the run time on the MSB test and 2.4 times on dc8. A first version put the breakpoints after every edge in every converter bench and took `make test` from 135 to 185 CPU-minutes, most of it in the MSB test, where only one edge in 16 brings a decision; the final placement takes it to 164 CPU-minutes (clean-clone run of 3ef88c1).

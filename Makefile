@@ -7,7 +7,27 @@ BIT ?= 8
 corner_tt = tt
 corner_ss = slow
 corner_ff = fast
-signoff_corner = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
+signoff_corner = $(corner_$(CORNER))
+
+# arguments are checked when make reads this file, so that a wrong one stops
+# before anything is built or simulated
+in_range = $(shell awk -v value='$(1)' 'BEGIN { exit !(value ~ /^[0-9]*\.?[0-9]+$$/ && value >= $(2) && value <= $(3)) }' && echo yes)
+ifneq ($(filter conv,$(MAKECMDGOALS)),)
+  ifeq ($(signoff_corner),)
+    $(error CORNER must be tt, ss or ff, not '$(CORNER)')
+  endif
+  ifneq ($(call in_range,$(VIN),0.3,0.9),yes)
+    $(error VIN must lie in 0.3 to 0.9 V (VINP, with VINN at 1.2 V - VIN), not '$(VIN)')
+  endif
+endif
+ifneq ($(filter mct mct-tran mct-tran-gap2,$(MAKECMDGOALS)),)
+  ifneq ($(call in_range,$(BIT),0,9),yes)
+    $(error BIT must be a whole number from 0 to 9 (9 the offset), not '$(BIT)')
+  endif
+  ifneq ($(shell echo '$(BIT)' | grep -x '[0-9]'),$(BIT))
+    $(error BIT must be a whole number from 0 to 9 (9 the offset), not '$(BIT)')
+  endif
+endif
 
 .PHONY: all rtl gds layout pex conv mct-tran mct-tran-gap2 crossings mismatch inl test clean
 
@@ -59,6 +79,7 @@ inl:
 # with the parameters of the last make model if there are any, or else ideal
 MODEL_SOURCES = model/horvan_adc_bench.sv model/horvan_adc.sv model/horvan_adc_model.sv rtl/horvan_ctrl.sv
 MODEL_PARAMS ?= $(wildcard build/model/tt/spec/model/tt/model.params)
+comma := ,
 INSTANCE ?= 0
 
 .PHONY: model mct
@@ -69,7 +90,7 @@ model: gds
 mct:
 	mkdir -p build/model/mct
 	iverilog -g2012 -o build/model/mct/horvan_adc_bench.vvp $(MODEL_SOURCES)
-	@echo "parameters: $(or $(MODEL_PARAMS),none, the ideal model)"
+	@echo "parameters: $(if $(MODEL_PARAMS),$(MODEL_PARAMS),none$(comma) the ideal model)"
 	cd build/model/mct && vvp -n horvan_adc_bench.vvp +mct=$(BIT) +instance=$(INSTANCE) \
 	  $(if $(MODEL_PARAMS),+params=$(abspath $(MODEL_PARAMS)))
 

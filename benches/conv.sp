@@ -37,5 +37,13 @@ let code_error = abs(code + 0.5 - code_ideal)
 echo "code = $&code"
 echo "code_ideal = $&code_ideal"
 echo "code_error_lsb = $&code_error"
+
+* the input's place within its code, against the ideal transfer
+source benches/read_residue.ngs
+let transfer_error = fine_code - code_ideal
+let lsb_x_mv = 1000*lsb_x
+echo "lsb_at_x_mv = $&lsb_x_mv"
+echo "fine_code = $&fine_code"
+echo "transfer_error_lsb = $&transfer_error"
 .endc
 .end

@@ -42,13 +42,14 @@ rinn inn_src vinn 1k
 
 .control
 set num_threads=1
-save valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 inp_src inn_src dvdd
+save valid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 inp_src inn_src dvdd xdut.xcore.xp xdut.xcore.xn
 tran 5n 8.45u 0 1n uic
 
 * code of each conversion, read at its VALID, and the input it sampled
 * one clock before TOP opened, eleven clocks earlier
 let codes = vector(8)
 let ideal = vector(8)
+let fines = vector(8)
 set inp = inp_src
 set inn = inn_src
 foreach sample 1 2 3 4 5 6 7 8
@@ -60,6 +61,9 @@ foreach sample 1 2 3 4 5 6 7 8
   let codes[index] = code + 0.5
   let ideal[index] = code_ideal
   echo "code_$sample = $&code"
+  source benches/read_residue.ngs
+  let fines[index] = fine_code
+  echo "fine_code_$sample = $&fine_code"
 end
 
 * least-squares line of code + 0.5 against the ideal code point
@@ -75,5 +79,14 @@ let max_error = vecmax(residual)
 let gain_error = 100*(slope - 1)
 echo "gain_error_percent = $&gain_error"
 echo "max_error_lsb = $&max_error"
+
+* the same fit on code plus residue, which places each input within its code
+let sy = n*mean(fines)
+let sxy = n*mean(ideal*fines)
+let slope = (n*sxy - sx*sy)/(n*sxx - sx*sx)
+let intercept = (sy - slope*sx)/n
+let fine_residual = abs(fines - (intercept + slope*ideal))
+let fine_error = vecmax(fine_residual)
+echo "fine_error_lsb = $&fine_error"
 .endc
 .end

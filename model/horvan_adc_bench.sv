@@ -60,6 +60,20 @@ module horvan_adc_bench;
     vinn = VCM - 0.5 * differential;
   endtask
 
+  // The sine is a function of time, so it is sampled wherever TOP opens, one
+  // frame of 12 clocks apart. It moves in 1 ns steps while the plates track and
+  // holds otherwise. Its frequency follows the clock as simulated, because the
+  // half period rounds to the picosecond and 4096 frames would gather 33 ns.
+  localparam real INPUT_STEP_NS = 1.0;
+  logic sine_running = 1'b0;
+  real  frame_ns = 1000.0;
+
+  always @(posedge adc.smp)
+    while (sine_running && adc.smp === 1'b1) begin
+      apply(sine_amplitude * $sin(2.0 * PI * sine_cycles * $realtime / (frame_ns * sine_samples)));
+      #(INPUT_STEP_NS);
+    end
+
   // Integrator output (N side less P side, mV) as each test-mode decision is taken,
   // for the first measurement of the run
   always @(posedge adc.cmpck)
@@ -68,10 +82,17 @@ module horvan_adc_bench;
       $fdisplay(trace_fd, "%0d %.6f", trace_cycle, 1000.0 * (adc.analog.out_v[1] - adc.analog.out_v[0]));
     end
 
-  // One code a conversion: the input for the next sample goes in while SMP
-  // tracks, and the code that comes out belongs to the sample before it.
+  // One code a conversion: a ramp step goes in while SMP tracks, and the code
+  // that comes out belongs to the sample before it. A sine skips one more code,
+  // because the sample under way when it starts tracked the old input.
   task automatic convert(input integer samples, input logic sine);
-    for (int sample = 0; sample <= samples; sample++) begin
+    real edge_ns;
+    @(posedge clk);
+    edge_ns = $realtime;
+    @(posedge clk);
+    frame_ns = 12.0 * ($realtime - edge_ns);
+    sine_running = sine;
+    for (int sample = sine ? -1 : 0; sample <= samples; sample++) begin
       do @(posedge clk); while (!(valid && tidx == 4'd15));
       if (sample > 0) begin
         if (sine)
@@ -79,13 +100,10 @@ module horvan_adc_bench;
         else
           histogram[dout]++;
       end
-      if (sample < samples) begin
-        if (sine)
-          apply(sine_amplitude * $sin(2.0 * PI * sine_cycles * sample / sine_samples));
-        else
-          apply(ramp_from + ramp_step * sample);
-      end
+      if (sample < samples && !sine)
+        apply(ramp_from + ramp_step * sample);
     end
+    sine_running = 1'b0;
   endtask
 
   // One run of the test sequence, TSEL as given; returns after TDONE
@@ -180,17 +198,22 @@ module horvan_adc_bench;
       $fclose(fd);
     end
 
+    // 0 to 8 measures that capacitor and then the offset, 9 the offset alone
     if (mct_bit >= 0) begin
-      if (mct_bit > 8)
-        $fatal(1, "+mct=%0d names no capacitor", mct_bit);
+      if (mct_bit > 9)
+        $fatal(1, "+mct=%0d names neither a capacitor nor the offset", mct_bit);
       apply(0.0);
       run_test(mct_bit[3:0], 1);
       if (trace_fd != 0) begin
         $fclose(trace_fd);
         trace_fd = 0;
       end
-      run_test(4'd9, 1);
-      $display("transition_lsb = %.4f", (last_count[mct_bit] - last_count[9]) / 16.0);
+      if (mct_bit == 9)
+        $display("offset_lsb = %.4f", (last_count[9] - 128) / 16.0);
+      else begin
+        run_test(4'd9, 1);
+        $display("transition_lsb = %.4f", (last_count[mct_bit] - last_count[9]) / 16.0);
+      end
     end
 
     $display("model run finished at %.1f us", $realtime / 1000.0);

@@ -1,5 +1,6 @@
 // Real-number model of the Horvan analog part: sampler, split capacitor array,
-// comparator and test-mode integrator. Each side solves the charge on its X and A
+// comparator and test-mode integrator. The bottom plates track the input through
+// their gates as a first-order lag, each side solves the charge on its X and A
 // nodes as the logic moves the bottom plates, and in test mode the OTA takes the
 // array's charge through SX with finite gain, offset and linear settling.
 
@@ -40,8 +41,8 @@ module horvan_adc_model (
   real termination_f        = 10e-15;
   real x_to_bottom_f [0:8];
   real a_to_bottom_f [0:8];
-  real x_to_cmbus_f         = 0.0;
-  real a_to_cmbus_f         = 0.0;
+  real x_to_termination_f   = 0.0;
+  real a_to_termination_f   = 0.0;
   real x_parasitic_f        = 0.0;
   real a_parasitic_f        = 0.0;
   real unit_sigma           = 0.0;
@@ -57,6 +58,9 @@ module horvan_adc_model (
   real comparator_offset_sigma_v = 0.0;
   real comparator_noise_v   = 0.0;
   real sampling_noise_v     = 0.0;
+  real tracking_tau_low_s   = 0.0;
+  real tracking_tau_mid_s   = 0.0;
+  real tracking_tau_high_s  = 0.0;
 
   // Run-time settings
   string params_file;
@@ -85,11 +89,13 @@ module horvan_adc_model (
   // Coupling of X and A to every pattern of bottom plates at one reference
   real x_table_f [0:1][0:511];
   real a_table_f [0:1][0:511];
-  real x_cmbus_f [0:1];
-  real a_cmbus_f [0:1];
+  real x_free_f [0:1];
+  real a_free_f [0:1];
 
   // Node state, volts against VCM and charges in coulombs
-  real cmbus_v [0:1];
+  real free_v [0:1];
+  real track_target_v [0:1];
+  real track_time_ns;
   real csr_bottom_v [0:1];
   real x_v [0:1];
   real a_v [0:1];
@@ -133,8 +139,8 @@ module horvan_adc_model (
     else if (name == "unit_f") unit_f = value;
     else if (name == "bridge_f") bridge_f = value;
     else if (name == "termination_f") termination_f = value;
-    else if (name == "x_to_cmbus_f") x_to_cmbus_f = value;
-    else if (name == "a_to_cmbus_f") a_to_cmbus_f = value;
+    else if (name == "x_to_termination_f") x_to_termination_f = value;
+    else if (name == "a_to_termination_f") a_to_termination_f = value;
     else if (name == "x_parasitic_f") x_parasitic_f = value;
     else if (name == "a_parasitic_f") a_parasitic_f = value;
     else if (name == "unit_sigma") unit_sigma = value;
@@ -150,6 +156,9 @@ module horvan_adc_model (
     else if (name == "comparator_offset_sigma_v") comparator_offset_sigma_v = value;
     else if (name == "comparator_noise_v") comparator_noise_v = value;
     else if (name == "sampling_noise_v") sampling_noise_v = value;
+    else if (name == "tracking_tau_low_s") tracking_tau_low_s = value;
+    else if (name == "tracking_tau_mid_s") tracking_tau_mid_s = value;
+    else if (name == "tracking_tau_high_s") tracking_tau_high_s = value;
     else begin
       known = 1'b0;
       for (int k = 0; k < CAPACITORS; k++) begin
@@ -228,10 +237,10 @@ module horvan_adc_model (
     end
 
     for (int side = 0; side < 2; side++) begin
-      x_cmbus_f[side] = x_to_cmbus_f;
-      a_cmbus_f[side] = a_to_cmbus_f + term_f[side];
-      x_total_f[side] = x_cmbus_f[side] + x_parasitic_f + bridge_side_f[side];
-      a_total_f[side] = a_cmbus_f[side] + a_parasitic_f + bridge_side_f[side];
+      x_free_f[side] = x_to_termination_f;
+      a_free_f[side] = a_to_termination_f + term_f[side];
+      x_total_f[side] = x_free_f[side] + x_parasitic_f + bridge_side_f[side];
+      a_total_f[side] = a_free_f[side] + a_parasitic_f + bridge_side_f[side];
       for (int k = 0; k < CAPACITORS; k++) begin
         x_coupling_f[side][k] = x_to_bottom_f[k] + (k >= 4 ? cap_f[side][k] : 0.0);
         a_coupling_f[side][k] = a_to_bottom_f[k] + (k < 4 ? cap_f[side][k] : 0.0);
@@ -255,7 +264,8 @@ module horvan_adc_model (
     end
   endtask
 
-  // Charge that the bottom plates put on X and A; the N side takes UP and DN crossed
+  // Charge that the bottom plates put on X and A; the N side takes UP and DN crossed,
+  // and a plate at neither reference (the termination always) sits at free_v
   real x_drive [0:1];
   real a_drive [0:1];
 
@@ -274,13 +284,13 @@ module horvan_adc_model (
       $error("capacitors %b driven to both references", up & dn);
     rest = ~(up | dn);
     x_drive[0] = above * x_table_f[0][up] + below * x_table_f[0][dn]
-               + cmbus_v[0] * (x_table_f[0][rest] + x_cmbus_f[0]);
+               + free_v[0] * (x_table_f[0][rest] + x_free_f[0]);
     a_drive[0] = above * a_table_f[0][up] + below * a_table_f[0][dn]
-               + cmbus_v[0] * (a_table_f[0][rest] + a_cmbus_f[0]);
+               + free_v[0] * (a_table_f[0][rest] + a_free_f[0]);
     x_drive[1] = above * x_table_f[1][dn] + below * x_table_f[1][up]
-               + cmbus_v[1] * (x_table_f[1][rest] + x_cmbus_f[1]);
+               + free_v[1] * (x_table_f[1][rest] + x_free_f[1]);
     a_drive[1] = above * a_table_f[1][dn] + below * a_table_f[1][up]
-               + cmbus_v[1] * (a_table_f[1][rest] + a_cmbus_f[1]);
+               + free_v[1] * (a_table_f[1][rest] + a_free_f[1]);
     csr_bottom_v[0] = (RUP === 1'b1) ? above : (RDN === 1'b1) ? below : 0.0;
     csr_bottom_v[1] = (RDN === 1'b1) ? above : (RUP === 1'b1) ? below : 0.0;
   endtask
@@ -337,12 +347,14 @@ module horvan_adc_model (
     CMPQ = 1'b0;
     joined = 1'b0;
     join_time_ns = 0.0;
+    track_time_ns = 0.0;
     for (int k = 0; k < CAPACITORS; k++) begin
       x_to_bottom_f[k] = 0.0;
       a_to_bottom_f[k] = 0.0;
     end
     for (int side = 0; side < 2; side++) begin
-      cmbus_v[side] = 0.0;
+      free_v[side] = 0.0;
+      track_target_v[side] = 0.0;
       csr_bottom_v[side] = 0.0;
       x_charge[side] = 0.0;
       a_charge[side] = 0.0;
@@ -368,20 +380,69 @@ module horvan_adc_model (
     build_instance();
   end
 
-  // CMBUS follows the input while SMP conducts and holds it once SMP opens
-  always @(SMP, CMV, VINP, VINN)
-    if (SMP === 1'b1) begin
-      cmbus_v[0] = VINP - vcm_v;
-      cmbus_v[1] = VINN - vcm_v;
-    end else if (CMV === 1'b1) begin
-      cmbus_v[0] = 0.0;
-      cmbus_v[1] = 0.0;
+  // Tracking time constant of a plate with its side's input at v against VCM,
+  // a parabola through the block run's values at 0.3, 0.6 and 0.9 V
+  function automatic real tracking_tau_ns(input real v);
+    real x;
+    x = v / 0.3;
+    return 1e9 * (tracking_tau_mid_s + 0.5 * x * (tracking_tau_high_s - tracking_tau_low_s)
+                  + 0.5 * x * x * (tracking_tau_high_s + tracking_tau_low_s - 2.0 * tracking_tau_mid_s));
+  endfunction
+
+  // The free plates move toward the input held since the last event, exactly
+  // for a piecewise-constant input, and take the new input as their target
+  task automatic track(input real target_p, input real target_n);
+    real elapsed, tau;
+    elapsed = $realtime - track_time_ns;
+    for (int side = 0; side < 2; side++) begin
+      tau = tracking_tau_ns(track_target_v[side]);
+      if (tau > 0.0)
+        free_v[side] = track_target_v[side]
+                     + (free_v[side] - track_target_v[side]) * $exp(-elapsed / tau);
+      else
+        free_v[side] = track_target_v[side];
+    end
+    track_target_v[0] = target_p;
+    track_target_v[1] = target_n;
+    track_time_ns = $realtime;
+  endtask
+
+  // The free plates follow the input while SMP conducts, hold it once SMP opens and
+  // go to VCM with CMV. Sampling starts from VCM, since the plates have settled from
+  // the last code's references long before TOP opens.
+  always @(posedge SMP) begin
+    for (int side = 0; side < 2; side++) begin
+      free_v[side] = 0.0;
+      track_target_v[side] = 0.0;
+    end
+    track_time_ns = $realtime;
+    track(VINP - vcm_v, VINN - vcm_v);
+  end
+
+  always @(VINP, VINN)
+    if (SMP === 1'b1)
+      track(VINP - vcm_v, VINN - vcm_v);
+
+  always @(negedge SMP) begin
+    track(track_target_v[0], track_target_v[1]);
+    if (CMV === 1'b1) begin
+      free_v[0] = 0.0;
+      free_v[1] = 0.0;
+    end
+  end
+
+  always @(CMV)
+    if (CMV === 1'b1 && SMP !== 1'b1) begin
+      free_v[0] = 0.0;
+      free_v[1] = 0.0;
     end
 
   // The top plates and CsR's top plate sample VCM as TOP opens. The noise is the
   // voltage across the array that TOP freezes, so its charge sits on the array alone.
   always @(negedge TOP) begin
     real sampled;
+    if (SMP === 1'b1)
+      track(track_target_v[0], track_target_v[1]);
     drive_bottoms();
     for (int side = 0; side < 2; side++) begin
       sampled = 0.0;

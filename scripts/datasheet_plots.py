@@ -5,10 +5,15 @@ import math
 import os
 import sys
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy  # noqa: E402
+try:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy
+except ImportError as missing:
+    print(f"datasheet_plots: {missing.name} is not installed; "
+          "python3 -m pip install matplotlib numpy (the README's set-up)", file=sys.stderr)
+    sys.exit(1)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
@@ -80,7 +85,7 @@ def plot_spectrum(model_folder, output, source):
     values = numpy.array(codes, dtype=float)
     power = numpy.abs(numpy.fft.rfft(values - values.mean())) ** 2
     power_db = 10 * numpy.log10(power / power.max() + 1e-20)
-    sndr_db, _ = model_bench.sndr(codes)
+    sndr_db = model_bench.sndr(codes, model_bench.SINE_CYCLES)
     figure, axis = plt.subplots(figsize=(7, 3.5))
     axis.plot(numpy.arange(len(power_db)) / model_bench.SINE_SAMPLES, power_db, linewidth=0.5)
     axis.set_xlabel("frequency (fraction of the 1 MS/s rate)")
@@ -123,6 +128,9 @@ def main():
     source = sys.argv[2] if len(sys.argv) > 2 else run
     model_folder = os.path.join(run, "spec", "model", "tt")
     agreement_folder = os.path.join(run, "spec", "agreement", "tt")
+    absent = [folder for folder in (model_folder, agreement_folder) if not os.path.isdir(folder)]
+    if absent:
+        fail(f"no run folder {' or '.join(absent)}; make test (or signoff run signoff/horvan.toml) writes them")
     os.makedirs(os.path.join(ROOT, "doc"), exist_ok=True)
     plot_linearity(model_folder, os.path.join(ROOT, "doc", "model_linearity.png"), source)
     plot_spectrum(model_folder, os.path.join(ROOT, "doc", "model_spectrum.png"), source)

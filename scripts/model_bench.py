@@ -33,9 +33,11 @@ WORKERS = 2
 HITS_PER_CODE = 16
 RAMP_MARGIN_LSB = 24
 
-# coherent sine: 127 cycles in 4096 samples, 0.5 dB below full scale
+# coherent sines 0.5 dB below full scale: the nominal part at 31 kHz (127 cycles in
+# 4096 samples), every instance near Nyquist (1913 cycles, a prime, 467.0 kHz)
 SINE_SAMPLES = 4096
 SINE_CYCLES = 127
+NYQUIST_CYCLES = 1913
 SINE_AMPLITUDE = 0.6 * 10 ** (-0.5 / 20)
 
 # The comparator integrates its input for about 2 ns before the latch takes over
@@ -202,7 +204,7 @@ def array_parameters(netlist, unit, bridge):
     per_side = []
     for near, far in (("P", "N"), ("N", "P")):
         x, a = "X" + near, "A" + near
-        mirror = {"X" + far: x, "A" + far: a, "CMB" + far: "CMB" + near}
+        mirror = {"X" + far: x, "A" + far: a, "BT" + far: "BT" + near}
         for k in range(CAPACITORS):
             mirror[f"B{far}{k}"] = f"B{near}{k}"
 
@@ -212,14 +214,14 @@ def array_parameters(netlist, unit, bridge):
             units = devices.get((top, f"B{near}{k}", "2.6u", "2.6u"), 0)
             if units != 1 << (k - 4 if k >= 4 else k):
                 raise BenchError(f"{netlist}: capacitor {k} of side {near} has {units} units")
-        if devices.get((a, "CMB" + near, "2.6u", "2.6u"), 0) != 1:
+        if devices.get((a, "BT" + near, "2.6u", "2.6u"), 0) != 1:
             raise BenchError(f"{netlist}: side {near} has no single termination unit")
         if devices.get((a, x, "2.58u", "2.58u"), 0) != 1:
             raise BenchError(f"{netlist}: side {near} has no 2.58 um bridge")
 
         # wiring, with the other side's nets folded in as the mirror image of ours
         values = {"bridge_f": bridge, "x_parasitic_f": 0.0, "a_parasitic_f": 0.0,
-                  "x_to_cmbus_f": 0.0, "a_to_cmbus_f": 0.0}
+                  "x_to_termination_f": 0.0, "a_to_termination_f": 0.0}
         for k in range(CAPACITORS):
             values[f"x_to_bottom_{k}_f"] = 0.0
             values[f"a_to_bottom_{k}_f"] = 0.0
@@ -240,8 +242,8 @@ def array_parameters(netlist, unit, bridge):
                     pass
                 elif other == (a if node == x else x):
                     values["bridge_f"] += sign * value / 2
-                elif other == "CMB" + near:
-                    values[f"{name}_to_cmbus_f"] += sign * value
+                elif other == "BT" + near:
+                    values[f"{name}_to_termination_f"] += sign * value
                 elif re.fullmatch(f"B{near}[0-8]", other):
                     values[f"{name}_to_bottom_{other[-1]}_f"] += sign * value
                 else:
@@ -310,26 +312,49 @@ def instance_run(binary, folder, params, number, start, step, samples):
     return histogram_file, counts_file
 
 
-def sndr(codes):
-    try:
-        import numpy
-    except ImportError:
-        numpy = None
+def fft_power(values):
+    """Power in each bin 0 to N/2 of a record whose length is a power of two (radix-2 FFT)."""
+    count = len(values)
+    if count < 2 or count & (count - 1):
+        raise BenchError(f"a record of {count} samples is no power of two")
+    bits = count.bit_length() - 1
+    data = [complex(values[int(format(n, f"0{bits}b")[::-1], 2)]) for n in range(count)]
+    size = 2
+    while size <= count:
+        turn = [complex(math.cos(2 * math.pi * k / size), -math.sin(2 * math.pi * k / size))
+                for k in range(size // 2)]
+        for start in range(0, count, size):
+            for k in range(size // 2):
+                even, odd = data[start + k], data[start + k + size // 2] * turn[k]
+                data[start + k], data[start + k + size // 2] = even + odd, even - odd
+        size *= 2
+    return [abs(value) ** 2 for value in data[:count // 2 + 1]]
+
+
+def sndr(codes, cycles):
+    """SNDR of a coherent record in dB: the signal bin against every other bin but DC."""
     mean = sum(codes) / len(codes)
-    centred = [code - mean for code in codes]
-    if numpy is not None:
-        power = numpy.abs(numpy.fft.rfft(numpy.array(centred))) ** 2
-        power = [float(value) for value in power]
-    else:
-        count = len(centred)
-        power = []
-        for k in range(count // 2 + 1):
-            re_part = sum(value * math.cos(2 * math.pi * k * n / count) for n, value in enumerate(centred))
-            im_part = sum(value * math.sin(2 * math.pi * k * n / count) for n, value in enumerate(centred))
-            power.append(re_part ** 2 + im_part ** 2)
-    signal = power[SINE_CYCLES]
+    power = fft_power([code - mean for code in codes])
+    signal = power[cycles]
     rest = sum(power[1:]) - signal
-    return 10 * math.log10(signal / rest), numpy is not None
+    return 10 * math.log10(signal / rest)
+
+
+def median(values):
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else 0.5 * (ordered[middle - 1] + ordered[middle])
+
+
+def sine_run(binary, folder, params, number, cycles):
+    codes_file = os.path.join(folder, "codes.txt")
+    run_model(binary, folder, [f"+params={params}", f"+instance={number}", "+noise=1",
+                               f"+sine_samples={SINE_SAMPLES}", f"+sine_cycles={cycles}",
+                               f"+sine_amplitude={SINE_AMPLITUDE:.6f}", f"+codes={codes_file}"])
+    codes = [int(line) for line in read(codes_file).split()]
+    if len(codes) != SINE_SAMPLES:
+        raise BenchError(f"{folder}: the sine run gave {len(codes)} of {SINE_SAMPLES} codes")
+    return sndr(codes, cycles)
 
 
 def block_parameters(folder, header, netlist, corner, nominal_only=False):
@@ -450,13 +475,13 @@ def main():
         runs = {number: pool.submit(instance_run, binary, os.path.join(folder, f"instance_{number:02d}"),
                                     params_file, number, start, step, samples)
                 for number in range(1, INSTANCES + 1)}
-        sine = pool.submit(run_model, binary, os.path.join(folder, "sine"),
-                           [f"+params={params_file}", "+instance=0", "+noise=1",
-                            f"+sine_samples={SINE_SAMPLES}", f"+sine_cycles={SINE_CYCLES}",
-                            f"+sine_amplitude={SINE_AMPLITUDE:.6f}",
-                            f"+codes={os.path.join(folder, 'sine', 'codes.txt')}"])
+        sine = pool.submit(sine_run, binary, os.path.join(folder, "sine"), params_file, 0, SINE_CYCLES)
+        sines = {number: pool.submit(sine_run, binary, os.path.join(folder, f"sine_{number:02d}"),
+                                     params_file, number, NYQUIST_CYCLES)
+                 for number in range(1, INSTANCES + 1)}
         outputs = {number: run.result() for number, run in runs.items()}
-        sine.result()
+        nominal_db = sine.result()
+        nyquist_db = {number: run.result() for number, run in sines.items()}
 
     worst_rms, worst_max = 0.0, 0.0
     print("instance  rms_lsb  max_lsb  reduced_max_inl  histogram_max_inl  counts")
@@ -474,19 +499,21 @@ def main():
         print(f"{number:8d}  {rms:7.3f}  {largest:7.3f}  {max(abs(v) for v in reduced.values()):15.3f}"
               f"  {max(abs(v) for v in measured.values()):17.3f}  {' '.join(str(c) for c in counts)}")
 
-    codes = [int(line) for line in read(os.path.join(folder, "sine", "codes.txt")).split()]
-    if len(codes) != SINE_SAMPLES:
-        raise BenchError(f"the sine run gave {len(codes)} of {SINE_SAMPLES} codes")
-    sndr_db, with_numpy = sndr(codes)
-    print(f"sine: {SINE_SAMPLES} codes, {SINE_CYCLES} cycles, nominal part with noise, "
-          + ("numpy FFT" if with_numpy else "plain DFT"))
+    print(f"sines with noise, {SINE_SAMPLES} codes each: the nominal part at {SINE_CYCLES} cycles "
+          f"({SINE_CYCLES / SINE_SAMPLES * 1e3:.2f} kHz), every instance at {NYQUIST_CYCLES} cycles "
+          f"({NYQUIST_CYCLES / SINE_SAMPLES * 1e3:.2f} kHz)")
+    print("instance  sndr_db")
+    for number, value in sorted(nyquist_db.items()):
+        print(f"{number:8d}  {value:7.2f}")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
     print(f"inl_rms_error_lsb = {worst_rms:.4f}")
     print(f"inl_max_error_lsb = {worst_max:.4f}")
-    print(f"sndr_db = {sndr_db:.2f}")
+    print(f"sndr_db = {median(nyquist_db.values()):.2f}")
+    print(f"sndr_worst_db = {min(nyquist_db.values()):.2f}")
+    print(f"sndr_nominal_31khz_db = {nominal_db:.2f}")
     print(f"cpu_minutes = {cpu / 60:.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
     return 0

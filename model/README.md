@@ -75,12 +75,12 @@ The runs use the testbench model/horvan_adc_bench.sv, which takes the model's pl
 | `+ramp_from=V +ramp_step=V +ramp_samples=N +histogram=FILE` | a ramp of differential inputs, one a conversion, and the hits of every code |
 | `+sine_samples=N +sine_cycles=M +sine_amplitude=V +codes=FILE` | a sine of M cycles in N conversions, one code a line |
 | `+counts=FILE` | the test sequence with TSEL 15, ten `TIDX COUNT` lines |
-| `+mct=K` | measurement K and then the offset, with their counts and the transition printed |
+| `+mct=K` | measurement K (0 to 8) and then the offset, with their counts and the transition printed; K = 9 runs the offset alone |
 | `+trace=FILE` | with `+mct`, the integrator output (N side less P side, in mV) at every decision of measurement K |
 
 The bench fails when a block run or a model run fails, prints nothing it should or leaves a file missing, and when any instance's counts saturate (0 or 255).
 
-`make model` runs the bench at tt. `make mct BIT=7` compiles the model and runs measurement 7 and the offset with the parameters of the last `make model` (ideal when there are none), and prints both counts and the transition (count_7 - count_9)/16 in LSB.
+`make model` runs the bench at tt. `make mct BIT=7` compiles the model and runs measurement 7 and the offset with the parameters of the last `make model` (ideal when there are none), and prints both counts and the transition (count_7 - count_9)/16 in LSB. `make mct BIT=9` measures the offset alone, and a BIT outside 0 to 9 is refused before anything runs.
 
 ## What the model leaves out
 

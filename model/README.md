@@ -4,7 +4,9 @@ The model stands in for the analog part of Horvan in Icarus Verilog, so that the
 
 ## How it works
 
-Each side of the array is two floating nodes, X and A, with their charges. Every capacitor has its own value: the units of capacitors 8 to 4 on X, of capacitors 3 to 0 and the termination on A, the bridge between them, and the wiring that the extraction finds from X and A to each bottom plate, to CMBUS and to ground. A net of the other side is folded in as the mirror image of ours, which is exact for a differential input around VCM. The bottom plates sit at VREFP, VREFN or CMBUS as UP and DN (crossed on the N side) select, and CMBUS follows the input while SMP conducts, holds it when SMP opens and moves to VCM with CMV.
+Each side of the array is two floating nodes, X and A, with their charges. Every capacitor has its own value: the units of capacitors 8 to 4 on X, of capacitors 3 to 0 and the termination on A, the bridge between them, and the wiring that the extraction finds from X and A to each bottom plate, to the termination's bottom plate and to ground. A net of the other side is folded in as the mirror image of ours, which is exact for a differential input around VCM. The bottom plates sit at VREFP or VREFN as UP and DN (crossed on the N side) select, and a plate at neither reference (the termination's always) is free: it tracks its side's input while SMP conducts, holds it when SMP opens and moves to VCM with CMV.
+
+The free plates follow the input through their gates as a first-order lag. Its time constant comes from a block run of one plate's tracking at the corner, at 0.3, 0.6 and 0.9 V, and the model puts a parabola through the three, so a gate whose resistance moves with the input distorts a fast sine as it does on the transistors. Between two changes of the input the plates move exactly as an RC does toward a constant, so the testbench moves a sine in 1 ns steps while the plates track. Every plate starts a sample from VCM, because the last code's references have long settled out when TOP opens.
 
 When TOP opens, each side keeps the charge it had with X and A at VCM. From then on X and A are solved from those charges and the bottom plates whenever the comparator fires. The comparator decides on the rising edge of CMPCK from X_P - X_N, or from the integrator output when CMPSEL is high, and a decision of 1 means that the P side is below the N side. Q follows 2.5 ns later.
 
@@ -30,7 +32,8 @@ Capacitances are in farads and voltages in volts. Offsets are input-referred. Th
 | termination_f | the termination unit | 10e-15 | caps.sp |
 | bridge_f | bridge plus the wiring from A to X | 10.67e-15 | caps.sp and the extracted array |
 | x_to_bottom_K_f, a_to_bottom_K_f | wiring from X or A to bottom plate K (0 to 8) | 0 | extracted array |
-| x_to_cmbus_f, a_to_cmbus_f | wiring from X or A to CMBUS | 0 | extracted array |
+| x_to_termination_f, a_to_termination_f | wiring from X or A to the termination's bottom plate | 0 | extracted array |
+| tracking_tau_low_s, tracking_tau_mid_s, tracking_tau_high_s | a plate's tracking time constant with its input at 0.3, 0.6 and 0.9 V | 0 (no lag) | tracking.sp |
 | x_parasitic_f | X to ground, with what the sampler, comparator and integrator hang on it in a conversion | 0 | extracted array and loads.sp |
 | a_parasitic_f | the same for A | 0 | extracted array and loads.sp |
 | unit_sigma | relative spread of a unit | 0 | caps_mismatch.sp, 200 units |
@@ -57,13 +60,15 @@ The sampling noise is the differential .noise across the array, top plate agains
 `signoff sim signoff/horvan.toml model --corner CORNER` runs scripts/model_bench.py. It makes the block runs above at the corner, writes model.params in its run folder and prints every parameter with the run that gave it. Then it runs the model:
 
 - Twenty mismatch instances (`+instance=1` to 20), noise off. Each converts a ramp across the range and 24 LSB beyond it, 16 samples a code, and then runs the test sequence with TSEL 15, which writes the ten counts as `TIDX COUNT` lines (instance_NN/counts.txt, which `make inl CODES=FILE` takes as it is). scripts/inl.py turns the counts into INL, and the histogram's transitions go through the same endpoint definition.
-- The nominal part with noise converts a coherent sine of 127 cycles in 4096 samples at 0.5 dB below full scale. numpy's FFT gives the SNDR, or a plain DFT where numpy is missing.
+- Every instance with noise converts a coherent sine of 1913 cycles (a prime) in 4096 samples, 467.0 kHz at 1 MS/s, 0.5 dB below full scale, and the nominal part with noise converts one of 127 cycles (31.0 kHz). A radix-2 FFT in the script gives each SNDR: the signal bin against every other bin but DC.
 
 | Figure | Meaning |
 |---|---|
 | inl_rms_error_lsb | worst instance's rms over codes 1 to 1022 of the reduced-code INL less the histogram INL |
 | inl_max_error_lsb | largest difference over every instance and code |
-| sndr_db | SNDR of the sine |
+| sndr_db | median SNDR of the 20 instances near Nyquist |
+| sndr_worst_db | the lowest of them |
+| sndr_nominal_31khz_db | SNDR of the nominal part at 31 kHz |
 | cpu_minutes | CPU time of the bench and all its runs |
 
 A ramp step of 1/16 LSB puts each measured transition within 1/32 LSB of the true one, an rms error of 0.018 LSB a transition. The errors of the two end transitions tilt the whole INL as well, so we checked the histogram against one of 128 samples a code on two instances at tt (2 and 15, the worst). They differ by 0.024 and 0.033 LSB rms, below the 0.05 LSB that the histogram may add. Eight samples a code would halve the bench's model time but come near that limit.
@@ -73,7 +78,7 @@ The runs use the testbench model/horvan_adc_bench.sv, which takes the model's pl
 | Plusarg | Run |
 |---|---|
 | `+ramp_from=V +ramp_step=V +ramp_samples=N +histogram=FILE` | a ramp of differential inputs, one a conversion, and the hits of every code |
-| `+sine_samples=N +sine_cycles=M +sine_amplitude=V +codes=FILE` | a sine of M cycles in N conversions, one code a line |
+| `+sine_samples=N +sine_cycles=M +sine_amplitude=V +codes=FILE` | a sine of M cycles in N conversions, one code a line; the sine is a function of time at the simulated frame rate |
 | `+counts=FILE` | the test sequence with TSEL 15, ten `TIDX COUNT` lines |
 | `+mct=K` | measurement K (0 to 8) and then the offset, with their counts and the transition printed; K = 9 runs the offset alone |
 | `+trace=FILE` | with `+mct`, the integrator output (N side less P side, in mV) at every decision of measurement K |
@@ -84,4 +89,4 @@ The bench fails when a block run or a model run fails, prints nothing it should 
 
 ## What the model leaves out
 
-The comparator's kick and memory, the gate leakage into X, slewing, the CMFB, the OTA's own noise and the noise of CsR are not modelled. X carries the loads of a conversion in test mode too, where the comparator's pair hangs on the integrator instead. The instances of the INL figures run without noise, so their counts are those of the mismatch alone.
+The comparator's kick and memory, its resolve time, the gate leakage into X, slewing, the CMFB, the OTA's own noise and the noise of CsR are not modelled. The plates' tracking is linear in time with a time constant that depends only on the input, so charge injection and clock feedthrough of the input gates, the bootstrap capacitor's droop, the reference and VCM settling after each move, and the source's kick-back are left out; the track bench runs them on the transistors. Every capacitor draws its mismatch, but the wiring and the loads come from the nominal extraction. X carries the loads of a conversion in test mode too, where the comparator's pair hangs on the integrator instead. The instances of the INL figures run without noise, so their counts are those of the mismatch alone.

@@ -77,7 +77,9 @@ let intercept = (sy - slope*sx)/n
 let residual = abs(codes - (intercept + slope*ideal))
 let max_error = vecmax(residual)
 let gain_error = 100*(slope - 1)
+let offset = intercept + slope*512 - 512
 echo "gain_error_percent = $&gain_error"
+echo "offset_lsb = $&offset"
 echo "max_error_lsb = $&max_error"
 
 * the same fit on code plus residue, which places each input within its code

@@ -303,6 +303,19 @@ def histogram_levels(histogram, start, step):
     return levels
 
 
+def offset_and_gain(levels):
+    """Code offset at zero input (LSB) and gain error (%) of a least-squares line through the transitions."""
+    codes = range(1, CODES)
+    ideal = [code - CODES // 2 for code in codes]
+    measured = [levels[code] for code in codes]
+    count = len(ideal)
+    mean_ideal, mean_measured = sum(ideal) / count, sum(measured) / count
+    slope = (sum((i - mean_ideal) * (m - mean_measured) for i, m in zip(ideal, measured))
+             / sum((i - mean_ideal) ** 2 for i in ideal))
+    intercept = mean_measured - slope * mean_ideal
+    return -intercept / slope, 100 * (1 / slope - 1)
+
+
 def instance_run(binary, folder, params, number, start, step, samples):
     histogram_file = os.path.join(folder, "histogram.txt")
     counts_file = os.path.join(folder, "counts.txt")
@@ -484,20 +497,26 @@ def main():
         nyquist_db = {number: run.result() for number, run in sines.items()}
 
     worst_rms, worst_max = 0.0, 0.0
-    print("instance  rms_lsb  max_lsb  reduced_max_inl  histogram_max_inl  counts")
+    offsets, gains = [], []
+    print("instance  rms_lsb  max_lsb  reduced_max_inl  histogram_max_inl  offset_lsb  gain_error_%  counts")
     for number, (histogram_file, counts_file) in sorted(outputs.items()):
         try:
             counts = read_counts(counts_file)
         except ValueError as error:
             raise BenchError(f"instance {number}: {error}")
         _, reduced = linearity(transition_levels(weights_from_counts(counts)))
-        _, measured = linearity(histogram_levels(read_histogram(histogram_file), start, step))
+        levels = histogram_levels(read_histogram(histogram_file), start, step)
+        _, measured = linearity(levels)
+        offset, gain = offset_and_gain(levels)
+        offsets.append(offset)
+        gains.append(gain)
         differences = [reduced[code] - measured[code] for code in range(1, CODES - 1)]
         rms = math.sqrt(sum(value * value for value in differences) / len(differences))
         largest = max(abs(value) for value in differences)
         worst_rms, worst_max = max(worst_rms, rms), max(worst_max, largest)
         print(f"{number:8d}  {rms:7.3f}  {largest:7.3f}  {max(abs(v) for v in reduced.values()):15.3f}"
-              f"  {max(abs(v) for v in measured.values()):17.3f}  {' '.join(str(c) for c in counts)}")
+              f"  {max(abs(v) for v in measured.values()):17.3f}  {offset:10.3f}  {gain:12.4f}"
+              f"  {' '.join(str(c) for c in counts)}")
 
     print(f"sines with noise, {SINE_SAMPLES} codes each: the nominal part at {SINE_CYCLES} cycles "
           f"({SINE_CYCLES / SINE_SAMPLES * 1e3:.2f} kHz), every instance at {NYQUIST_CYCLES} cycles "
@@ -511,6 +530,8 @@ def main():
     cpu = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
     print(f"inl_rms_error_lsb = {worst_rms:.4f}")
     print(f"inl_max_error_lsb = {worst_max:.4f}")
+    print(f"offset_3sigma_lsb = {3 * sigma(offsets):.3f}")
+    print(f"gain_error_3sigma_percent = {3 * sigma(gains):.4f}")
     print(f"sndr_db = {median(nyquist_db.values()):.2f}")
     print(f"sndr_worst_db = {min(nyquist_db.values()):.2f}")
     print(f"sndr_nominal_31khz_db = {nominal_db:.2f}")

@@ -11,17 +11,14 @@ xsupply avdd dvdd bench_supply
 xrefs vrefp vrefn vcm bench_refs
 
 * array, loaded by what horvan_adc hangs on X and A in a conversion
-xarray xp ap xn an bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cmbp cmbn 0 cdac_array
+xarray xp ap xn an bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 btp btn 0 cdac_array
 
 * sampler
-* The input and CMBUS gates stay off, so that the termination's bottom plate can be driven
-* from its own source like the others.
-xsample vinp vinn cmbp cmbn xp ap xn an vcm smp smpb cmv cmvb top topb avdd 0 sampler
+* Its bootstrap circuits hold, and every bottom plate is driven from its own source.
+xsample vinp vinn bootp bootn xp ap xn an vcm smp smpb top topb avdd 0 sampler
 xvin vinp vinn bench_input vin=0.6
 xsmp smp bench_level level=0
 xsmpb smpb bench_level level=1
-xcmv cmv bench_level level=0
-xcmvb cmvb bench_level level=1
 xtop top bench_step t=10n from=1 to=0
 xtopb topb bench_step t=10n from=0 to=1
 
@@ -77,8 +74,8 @@ xdn5 bn5 array_drive at={tfirst+5*window} again={tall} sense=-1
 xdn6 bn6 array_drive at={tfirst+6*window} again={tall} sense=-1
 xdn7 bn7 array_drive at={tfirst+7*window} again={tall} sense=-1
 xdn8 bn8 array_drive at={tfirst+8*window} again={tall} sense=-1
-xdcp cmbp array_drive at={tall} again={tall+window} sense=1
-xdcn cmbn array_drive at={tall} again={tall+window} sense=-1
+xdtp btp array_drive at={tall} again={tall+window} sense=1
+xdtn btn array_drive at={tall} again={tall+window} sense=-1
 
 * The OTA is off, and its NMOS branches share a source that floats on leakage alone. At slow
 * (-20 C) gmin stepping then fails and ngspice falls back to a transient operating point.

@@ -18,10 +18,14 @@ rinp inp_src VINP 1k
 binn inn_src 0 v = 0.6 - 0.5*v(diff)
 rinn inn_src VINN 1k
 
-* sampling from the operating point: TOP opens, then SMP, then CMBUS goes to VCM
-xtop topin bench_step t=2n from=1 to=0
-xsmp smpin bench_step t=4n from=1 to=0
-xcmv cmvin bench_step t=6n from=0 to=1
+* sampling: SMP up from the operating point, then TOP off, SMP off and CMV up
+* The bootstrap circuits hold at the operating point, because their capacitors would
+* leave BOOT undefined there.
+vsmp smp_src 0 pwl(0 0 0.5n 0 1n {dvdd} 17n {dvdd} 17.5n 0)
+rsmp smp_src smpin 100
+vcmv cmv_src 0 pwl(0 {dvdd} 0.5n {dvdd} 1n 0 19n 0 19.5n {dvdd})
+rcmv cmv_src cmvin 100
+xtop topin bench_step t=15n from=1 to=0
 XBTOP top topin DVDD 0 sg13g2_buf_4
 XITOP topb top DVDD 0 sg13g2_inv_4
 XBSMP smp smpin DVDD 0 sg13g2_buf_4
@@ -29,22 +33,22 @@ XISMP smpb smp DVDD 0 sg13g2_inv_4
 XBCMV cmv cmvin DVDD 0 sg13g2_buf_4
 XICMV cmvb cmv DVDD 0 sg13g2_inv_4
 
-* capacitor 8 moves at 15 ns when vpattern is 1, as after a first decision of 1
+* capacitor 8 moves at 28 ns when vpattern is 1, as after a first decision of 1
 vpattern pattern 0 0
-xstep step bench_step t=15n from=0 to=1
+xstep step bench_step t=28n from=0 to=1
 bup8 up8in 0 v = v(step)*v(pattern)
 XBUP8 up8 up8in DVDD 0 sg13g2_buf_1
 XBDN8 dn8 0 DVDD 0 sg13g2_buf_1
 
 * comparator clock 41.7 ns after the capacitor moved, as in the converter; at slow X
 * still settles with a time constant near 5 ns, so an earlier edge reads settling as kick
-vck ck_src 0 pwl(0 0 56.7n 0 57.2n {dvdd})
+vck ck_src 0 pwl(0 0 69.7n 0 70.2n {dvdd})
 rck ck_src ckin 100
 XBCK cmpck ckin DVDD 0 sg13g2_buf_2
 XBSEL cmpsel 0 DVDD 0 sg13g2_buf_1
 XISEL cmpselb cmpsel DVDD 0 sg13g2_inv_1
 
-* capacitors 7 to 0 stay on CMBUS
+* capacitors 7 to 0 stay on VCM
 vup0 up0 0 0
 vdn0 dn0 0 0
 vup1 up1 0 0
@@ -85,14 +89,14 @@ foreach state 0 1
   let start = 0.3*$state
   alter vpattern dc = $state
   alter vdiff dc = start
-  tran 0.05n 77n 0 0.05n
-  meas tran xp_level find v(xp) at=56.6n
-  meas tran xn_level find v(xn) at=56.6n
+  tran 0.05n 90n 0 0.05n
+  meas tran xp_level find v(xp) at=69.6n
+  meas tran xn_level find v(xn) at=69.6n
   let residue = xp_level - xn_level
   alter vdiff dc = start + 1e-3
-  tran 0.05n 77n 0 0.05n
-  meas tran xp_level find v(xp) at=56.6n
-  meas tran xn_level find v(xn) at=56.6n
+  tran 0.05n 90n 0 0.05n
+  meas tran xp_level find v(xp) at=69.6n
+  meas tran xn_level find v(xn) at=69.6n
   let slope = (xp_level - xn_level - residue)/1e-3
   let mid = start - residue/slope
   let lo = mid - 2.5e-3
@@ -102,10 +106,10 @@ foreach state 0 1
   repeat 8
     let mid = (lo + hi)/2
     alter vdiff dc = mid
-    tran 0.05n 77n 0 0.05n
-    meas tran q_level find v(q) at=76.7n
-    meas tran xp_level find v(xp) at=56.6n
-    meas tran xn_level find v(xn) at=56.6n
+    tran 0.05n 90n 0 0.05n
+    meas tran q_level find v(q) at=89.7n
+    meas tran xp_level find v(xp) at=69.6n
+    meas tran xn_level find v(xn) at=69.6n
     let residue = xp_level - xn_level
     if q_level gt 0.5
       let hi = mid

@@ -18,10 +18,14 @@ xsup AVDD DVDD bench_supply
 xrefs VREFP VREFN VCM bench_refs
 xin VINP VINN bench_input vin={0.31 + 0.58*mirror}
 
-* sampling at the converter's edges: TOP off, SMP off, CMBUS to VCM
+* sampling at the converter's edges: SMP up, TOP off, SMP off, CMV up
+* The bootstrap circuits hold at the operating point, because their capacitors would
+* leave BOOT undefined there.
+vsmp smp_src 0 pwl(0 0 1n 0 1.5n {dvdd} {tclk} {dvdd} {tclk + 0.5n} 0)
+rsmp smp_src smpin 100
+vcmv cmv_src 0 pwl(0 {dvdd} 1n {dvdd} 1.5n 0 {1.5*tclk} 0 {1.5*tclk + 0.5n} {dvdd})
+rcmv cmv_src cmvin 100
 xtop topin bench_step t={0.5*tclk} from=1 to=0
-xsmp smpin bench_step t={tclk} from=1 to=0
-xcmv cmvin bench_step t={1.5*tclk} from=0 to=1
 XBTOP top topin DVDD 0 sg13g2_buf_4
 XITOP topb top DVDD 0 sg13g2_inv_4
 XBSMP smp smpin DVDD 0 sg13g2_buf_4

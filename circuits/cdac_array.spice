@@ -1,5 +1,5 @@
 * Horvan split capacitor array
-.subckt cdac_array XP AP XN AN BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 CMBP CMBN AVSS
+.subckt cdac_array XP AP XN AN BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 BTP BTN AVSS
 
 * unit 2.6u square: 10.1 fF of area plus 0.4 fF of edge, near 10.6 fF in all
 * kT/C on 32 Cu and unit sigma 0.4 %, so the MSB transition sigma stays near 0.35 LSB
@@ -60,8 +60,8 @@ XCP1_0 AP BP1 cap_cmim w=2.6u l=2.6u
 XCP1_1 AP BP1 cap_cmim w=2.6u l=2.6u
 * bit 0: 1 Cu on AP
 XCP0_0 AP BP0 cap_cmim w=2.6u l=2.6u
-* termination: samples with the array, then sits at VCM on CMBUS
-XCTP AP CMBP cap_cmim w=2.6u l=2.6u
+* termination: samples with the array, then sits at VCM through its own switch
+XCTP AP BTP cap_cmim w=2.6u l=2.6u
 * bridge: top plate on A, bottom plate on X, where parasitics do no harm
 * 2.58u (10.4 fF) rather than 16/15 Cu (11.3 fF), sized on the extracted array: the drawn
 * A node adds 4.4 fF of wiring to X in parallel with the bridge, and 41 fF to AVSS and the
@@ -126,8 +126,8 @@ XCN1_0 AN BN1 cap_cmim w=2.6u l=2.6u
 XCN1_1 AN BN1 cap_cmim w=2.6u l=2.6u
 * bit 0: 1 Cu on AN
 XCN0_0 AN BN0 cap_cmim w=2.6u l=2.6u
-* termination: samples with the array, then sits at VCM on CMBUS
-XCTN AN CMBN cap_cmim w=2.6u l=2.6u
+* termination: samples with the array, then sits at VCM through its own switch
+XCTN AN BTN cap_cmim w=2.6u l=2.6u
 * bridge, sized as on the P side
 XCBN AN XN cap_cmim w=2.58u l=2.58u
 

@@ -30,10 +30,11 @@ XCFN7 sn OFN cap_cmim w=2.6u l=2.6u
 XCFN8 sn OFN cap_cmim w=2.6u l=2.6u
 
 * CsR, half a unit, with its bottom-plate switch; the N side takes RUP and RDN crossed
+* CsR never samples, so its switch has the input gate off and its VCM gate enabled.
 XCSRP crp cbp cap_cmim w=1.84u l=1.84u
 XCSRN crn cbn cap_cmim w=1.84u l=1.84u
-XSWRP cbp RUP RDN VCM VREFP VREFN AVDD AVSS cdac_switch
-XSWRN cbn RDN RUP VCM VREFP VREFN AVDD AVSS cdac_switch
+XSWRP cbp RUP RDN AVDD AVSS VCM AVSS AVDD VREFP VREFN VCM AVDD AVSS cdac_switch
+XSWRN cbn RDN RUP AVDD AVSS VCM AVSS AVDD VREFP VREFN VCM AVDD AVSS cdac_switch
 
 * CsR top plates to VCM with TOP
 XTRPN crp TOP VCM AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

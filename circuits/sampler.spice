@@ -1,20 +1,8 @@
-* Horvan input sampler and top-plate reset
-.subckt sampler VINP VINN CMBP CMBN XP AP XN AN VCM SMP SMPB CMV CMVB TOP TOPB AVDD AVSS
+* Horvan sampler: one bootstrap circuit a side for the input gates, and the top-plate reset
+.subckt sampler VINP VINN BOOTP BOOTN XP AP XN AN VCM SMP SMPB TOP TOPB AVDD AVSS
 
-* input onto CMBUS
-* 12u/24u is 4.8 kohm at 0.55 V on the slow corner, the worst point of the range,
-* 2 ns on the 420 fF of a side's bottom plates and CMBUS
-XNSP CMBP SMP VINP AVSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.04e-12 as=3.06e-12 pd=13.36u ps=20.04u
-XPSP CMBP SMPB VINP AVDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.08e-12 as=6.12e-12 pd=25.36u ps=38.04u
-XNSN CMBN SMP VINN AVSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.04e-12 as=3.06e-12 pd=13.36u ps=20.04u
-XPSN CMBN SMPB VINN AVDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.08e-12 as=6.12e-12 pd=25.36u ps=38.04u
-
-* CMBUS to VCM
-* moves every bottom plate from the input to VCM half a clock before the first decision, so sized like the input gate
-XNCP CMBP CMV VCM AVSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.04e-12 as=3.06e-12 pd=13.36u ps=20.04u
-XPCP CMBP CMVB VCM AVDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.08e-12 as=6.12e-12 pd=25.36u ps=38.04u
-XNCN CMBN CMV VCM AVSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.04e-12 as=3.06e-12 pd=13.36u ps=20.04u
-XPCN CMBN CMVB VCM AVDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.08e-12 as=6.12e-12 pd=25.36u ps=38.04u
+XBSP VINP BOOTP SMP SMPB AVDD AVSS bootstrap
+XBSN VINN BOOTN SMP SMPB AVDD AVSS bootstrap
 
 * top plates to VCM
 * X sits at mid-rail, where both devices of a gate have under 0.5 V of drive on
@@ -30,7 +18,89 @@ XPTAP AP TOPB VCM AVDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=5.1e-13 as=1.02e-12 pd=
 XNTAN AN TOP VCM AVSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u
 XPTAN AN TOPB VCM AVDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=5.1e-13 as=1.02e-12 pd=3.68u ps=7.36u
 
-* CMBUS wire estimates, one run past nine switches a side
-CWCP CMBP AVSS 20f
-CWCN CMBN AVSS 20f
+* line estimates along the switch row, 70 um each at 0.2 fF/um, from the bootstrap
+* circuit at the row's outer end past ten switches
+CWIP VINP AVSS 14f
+CWIN VINN AVSS 14f
+CWBP BOOTP AVSS 14f
+CWBN BOOTN AVSS 14f
 .ends sampler
+
+* One side's bootstrap: BOOT at VIN + AVDD while SMP is high, at AVSS otherwise
+.subckt bootstrap VIN BOOT SMP SMPB AVDD AVSS
+
+* boost delay
+* The input gates' PMOS halves close on SMPB at once, and the boost follows a few of
+* their time constants later, so that no NMOS gate at VIN + AVDD faces a plate still at
+* VREFN. Only the rising edge is slow: the NOR drops START as soon as SMPB rises, so
+* that BOOT is off before the VCM gates close when EN falls mid-sample.
+* four stacked 0.5 um NMOS discharge 60 fF of MIM in about 5 ns at tt
+XPL1 late SMP AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+XNL1 late SMP nd1 AVSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u
+XNL2 nd1 SMP nd2 AVSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u
+XNL3 nd2 SMP nd3 AVSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u
+XNL4 nd3 SMP AVSS AVSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u
+XCD late AVSS cap_cmim w=6.3u l=6.3u
+
+* START = NOR(late, SMPB); its PMOS pair is the stack that holds it off in power-down
+XPS1 ps late AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+XPS2 start SMPB ps AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+XNS1 start late AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+XNS2 start SMPB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+
+* EN: START through two inverters, which sharpen the slow edge of late
+* The gates are small, so that a fast edge on SMPB kicks their outputs less than 0.05 V
+* beyond the rails.
+XPA1 starta start AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+XNA1 starta start na AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+XNA2 na start AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+XPB1 pb starta AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+XPB2 en starta pb AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+XNB1 en starta AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+
+* HOLD = NAND(EN, EN delayed), so that it falls about 0.3 ns after EN rises and rises
+* with EN's fall. The bottom plate is held at AVSS while the top plate shares its charge
+* with BOOT, since a floating bottom plate is pushed about 0.1 V below AVSS there.
+* ENLATE, EN inverted and delayed both ways, releases the pull-down of BOOT.
+XPC1 enlate en AVDD AVDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u
+XNC1 enlate en nc AVSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u
+XNC2 nc en AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u
+XPD1 pd enlate AVDD AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XPD2 endelay enlate pd AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XND1 endelay enlate AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+XPH1 hold en AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+XPH2 hold endelay AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+XNH1 hold en nh AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XNH2 nh endelay AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+
+* boost capacitor, 20 um square, about 600 fF
+* The gate line carries about 60 fF of input gates, 14 fF of wire and 15 fF of the
+* circuit's own devices, so BOOT reaches about 87 % of AVDD above VIN. The off devices
+* on the top plate leak well under 1 nA at fast, 85 C, which droops it under 0.2 mV over the
+* 125 ns that SMP is high.
+XCB ctop cbot cap_cmim w=20u l=20u
+
+* charge to AVDD while holding; the wells of the PMOS on the top plate sit on it
+XPCH ctop BOOT AVDD ctop sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XNBL cbot hold AVSS AVSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=4.68u ps=9.36u
+
+* boost: the top plate onto BOOT, the bottom plate onto VIN
+* The PMOS gate follows the bottom plate, so that it sees AVDD and never VIN + AVDD.
+* The NMOS on EN starts it from the bottom plate at AVSS; the one on BOOT carries it up
+* to VIN, past the threshold that stops the first. The starting NMOS is small, so that
+* the top plate shares its charge with BOOT over about 1 ns, and the held bottom plate
+* dips under 0.05 V below AVSS meanwhile.
+XPBT BOOT gate ctop ctop sg13_lv_pmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=4.68u ps=9.36u
+XNIN cbot BOOT VIN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XPGH gate en AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+XNGS gate en cbot AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+XNGB gate BOOT cbot AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+
+* BOOT to AVSS while holding
+* The cascode on AVDD keeps the pull-down's drain within AVDD of BOOT once settled. Its
+* source can only stay near AVDD less a threshold, about 0.3 V at slow, so the pull-down
+* waits on ENLATE until BOOT has fallen by VIN with the bottom plate, through the PMOS
+* from the top plate.
+XNBC BOOT AVDD casc AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XNBD casc enlate AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+.ends bootstrap

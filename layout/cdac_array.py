@@ -45,7 +45,7 @@ def net_top(code):
 
 
 def net_bottom(code):
-    return {"T": "CMB", "B": "X", "D": "AVSS"}.get(code, "B" + code)
+    return {"T": "BT", "B": "X", "D": "AVSS"}.get(code, "B" + code)
 
 
 # top-plate links
@@ -222,7 +222,7 @@ label("M5", "AVSS", -OUTER - 2.4, 0)
 # tracks keep to the middle of the slot. The outer column has five nets, and its slot is
 # wide enough for the fifth.
 TRACK = [SLOT / 2 - 0.75 + 0.5 * i for i in range(5)]
-BUSES = ["B8", "B7", "B6", "B5", "B4", "B3", "B2", "B1", "B0", "CMB"]
+BUSES = ["B8", "B7", "B6", "B5", "B4", "B3", "B2", "B1", "B0", "BT"]
 BUS_AT = {net: BOTTOM - 1.5 - i * 0.9 for i, net in enumerate(BUSES)}
 for side in "PN":
     sense = -1 if side == "P" else 1
@@ -254,7 +254,7 @@ for side in "PN":
         xs = [tx for n, tx in reach if n == net]
         end = sense * (OUTER + 2.9)
         rect(M4, min(xs + [end]) - 0.25, BUS_AT[net] - 0.25, max(xs + [end]) + 0.25, BUS_AT[net] + 0.25)
-        label("M4", "CMB" + side if net == "CMB" else net[0] + side + net[1:], end, BUS_AT[net])
+        label("M4", net + side if net == "BT" else net[0] + side + net[1:], end, BUS_AT[net])
 
 os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
 layout.write(os.path.join(root, "build", "gds", "cdac_array.gds"))

@@ -8,14 +8,12 @@ xsupply AVDD DVDD bench_supply
 xrefs VREFP VREFN VCM bench_refs
 xvin VINP VINN bench_input vin=0.6
 
-* decision phase: TOP and SMP open, CMBUS on VCM, comparator in reset, OTA off
+* decision phase: TOP and SMP open, the bootstrap circuits holding, comparator in reset, OTA off
 xsmp SMP bench_level level=0
 xsmpb SMPB bench_level level=1
-xcmv CMV bench_level level=1
-xcmvb CMVB bench_level level=0
 xtop TOP bench_level level=0
 xtopb TOPB bench_level level=1
-xsample VINP VINN CMBP CMBN XP AP XN AN VCM SMP SMPB CMV CMVB TOP TOPB AVDD 0 sampler
+xsample VINP VINN BOOTP BOOTN XP AP XN AN VCM SMP SMPB TOP TOPB AVDD 0 sampler
 xcmpsel CMPSEL bench_level level=0
 xcmpselb CMPSELB bench_level level=1
 xcmpck CMPCK bench_level level=0

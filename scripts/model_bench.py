@@ -199,7 +199,17 @@ def array_couplings(netlist):
     return wiring, devices
 
 
+def bridge_size():
+    """The bridge's drawn width, as the schematic gives it to the layout script."""
+    text = read(os.path.join(ROOT, "circuits", "cdac_array.spice"))
+    match = re.search(r"(?m)^XCBP\s.*\bw=([0-9.]+u)", text)
+    if not match:
+        raise BenchError("circuits/cdac_array.spice: no bridge XCBP with its width")
+    return match[1]
+
+
 def array_parameters(netlist, unit, bridge):
+    size = bridge_size()
     wiring, devices = array_couplings(netlist)
     per_side = []
     for near, far in (("P", "N"), ("N", "P")):
@@ -216,8 +226,8 @@ def array_parameters(netlist, unit, bridge):
                 raise BenchError(f"{netlist}: capacitor {k} of side {near} has {units} units")
         if devices.get((a, "BT" + near, "2.6u", "2.6u"), 0) != 1:
             raise BenchError(f"{netlist}: side {near} has no single termination unit")
-        if devices.get((a, x, "2.58u", "2.58u"), 0) != 1:
-            raise BenchError(f"{netlist}: side {near} has no 2.58 um bridge")
+        if devices.get((a, x, size, size), 0) != 1:
+            raise BenchError(f"{netlist}: side {near} has no {size} bridge")
 
         # wiring, with the other side's nets folded in as the mirror image of ours
         values = {"bridge_f": bridge, "x_parasitic_f": 0.0, "a_parasitic_f": 0.0,
@@ -398,8 +408,9 @@ def block_parameters(folder, header, netlist, corner, nominal_only=False):
                            ["unit_sigma"])
         take(spread, ["unit_sigma"], "caps_mismatch.sp, 200 units, seed 1")
         # the kit's MIM spread scales with the inverse square root of the area
-        params["bridge_sigma"] = spread["unit_sigma"] * 2.6 / 2.58
-        sources["bridge_sigma"] = "caps_mismatch.sp, scaled to 2.58 um"
+        bridge_um = float(bridge_size().rstrip("u"))
+        params["bridge_sigma"] = spread["unit_sigma"] * 2.6 / bridge_um
+        sources["bridge_sigma"] = f"caps_mismatch.sp, scaled to {bridge_um} um"
 
     # extracted array, and what the other blocks hang on X and A
     for name, value in array_parameters(netlist, caps["unit_f"], caps["bridge_cap_f"]).items():
@@ -410,6 +421,13 @@ def block_parameters(folder, header, netlist, corner, nominal_only=False):
     params["x_parasitic_f"] += loads["x_load_f"]
     params["a_parasitic_f"] += loads["a_load_f"]
     sources["x_parasitic_f"] = sources["a_parasitic_f"] = "extracted cdac_array and loads.sp"
+
+    # the plates' tracking through their gates and the source, at three inputs
+    tracking = run_spice(os.path.join(blocks, "tracking"), "tracking.sp", read(os.path.join(DECKS, "tracking.sp")),
+                         header, netlist, ["tracking_tau_0v3_s", "tracking_tau_0v6_s", "tracking_tau_0v9_s"])
+    for name, level in (("low", "0v3"), ("mid", "0v6"), ("high", "0v9")):
+        params[f"tracking_tau_{name}_s"] = tracking[f"tracking_tau_{level}_s"]
+        sources[f"tracking_tau_{name}_s"] = f"tracking.sp, {level.replace('v', '.')} V"
 
     # OTA gain, bandwidth and the PH2 feedback factor, which sets the summing node's own load
     ota = run_spice(os.path.join(blocks, "ota_ac"), "ota_ac.sp", read(os.path.join(DECKS, "ota_ac.sp")),

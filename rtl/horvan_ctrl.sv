@@ -3,7 +3,10 @@
 // firing the comparator in the high half of each clock. A TEST edge turns the
 // same array, the integrator and the comparator into a first-order incremental
 // converter that counts the ones of 256 decisions for each selected capacitor,
-// with every PH2 switching step on its own rising edge.
+// with every PH2 switching step on its own rising edge. EN low clears the EN
+// synchroniser without a clock, which resets the sequencer and forces every
+// analog control to its power-down level; a TEST request and a measurement
+// that EN cut are kept and run once EN is back.
 
 `timescale 100ps / 100ps
 
@@ -51,8 +54,7 @@ module horvan_ctrl #(
   localparam int PATTERN_END   = SX_END + STEP_GAP;
   localparam int DECIDE_PHASE  = PH2_START - 1;
 
-  typedef enum logic [1:0] {
-    POWER_DOWN,
+  typedef enum logic {
     CONVERT,
     MEASURE
   } mode_t;
@@ -70,88 +72,97 @@ module horvan_ctrl #(
   // smp, top, cmv, up, dn, cmpck
   localparam drive_t DRIVE_IDLE = {1'b0, 1'b1, 1'b1, 9'd0, 9'd0, 1'b0};
 
-  // Input synchronisers
-  logic en_meta;
+  // EN synchroniser
+  //
+  // EN low or reset clears both stages at once, and they release on CLK.
+  // awake is the power-down control itself (PD_N) and the reset of the
+  // sequencer, so a pulse of any length shorter than a clock still restarts
+  // the frame from the top.
+  logic power_n;
+  logic en_meta, awake;
+
+  assign power_n = EN && RST_N;
+  assign PD_N    = awake;
+
+  always_ff @(posedge CLK or negedge power_n)
+    if (!power_n) begin
+      en_meta <= 1'b0;
+      awake   <= 1'b0;
+    end else begin
+      en_meta <= 1'b1;
+      awake   <= en_meta;
+    end
+
+  // TEST synchroniser
   logic test_meta, test_sync, test_last;
   logic test_rise;
+  logic test_valid;
 
   // The TEST stages reset high, so that a level held through reset is not
   // taken for a rise; only a rise seen after reset starts a run.
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
-      en_meta   <= 1'b0;
       test_meta <= 1'b1;
       test_sync <= 1'b1;
       test_last <= 1'b1;
     end else begin
-      en_meta   <= EN;
       test_meta <= TEST;
       test_sync <= test_meta;
       test_last <= test_sync;
     end
 
-  assign test_rise = test_sync && !test_last;
+  assign test_rise  = test_sync && !test_last;
+  assign test_valid = (TSEL <= 4'd9 || TSEL == 4'd15);
 
-  // Sequencer state, rising edge
+  // Sequencer state, cleared by EN
   mode_t      mode, mode_next;
   logic [3:0] slot, slot_next;
   logic       bit0_due, bit0_due_next;
-  logic       test_request, test_request_next;
-  logic [3:0] first_meas, first_meas_next;
-  logic       run_all, run_all_next;
-  logic [3:0] meas, meas_next;
   logic [8:0] cycle, cycle_next;
   logic [3:0] phase, phase_next;
+
+  // Run requests, kept through power-down
+  //
+  // owed is the run in progress or next to start, and meas its measurement.
+  // meas only moves on when a count is complete, so a measurement that EN
+  // cuts is still owed and runs again from its first reset cycle. One more
+  // TEST edge is queued behind it.
+  logic       owed, owed_next;
+  logic [3:0] meas, meas_next;
+  logic       run_all, run_all_next;
+  logic       queued, queued_next;
+  logic [3:0] queued_meas, queued_meas_next;
+  logic       queued_all, queued_all_next;
   logic       result_ready, result_ready_next;
   logic [3:0] result_index, result_index_next;
-  logic       run_done, run_done_next;
+  logic       finished, finished_next;
 
   always_comb begin
     mode_next          = mode;
     slot_next          = slot;
     bit0_due_next      = bit0_due;
-    test_request_next  = test_request;
-    first_meas_next    = first_meas;
-    run_all_next       = run_all;
-    meas_next          = meas;
     cycle_next         = cycle;
     phase_next         = phase;
+    owed_next          = owed;
+    meas_next          = meas;
+    run_all_next       = run_all;
+    queued_next        = queued;
+    queued_meas_next   = queued_meas;
+    queued_all_next    = queued_all;
     result_ready_next  = 1'b0;
     result_index_next  = result_index;
-    run_done_next      = 1'b0;
+    finished_next      = finished && awake;
 
-    if (!en_meta) begin
-      mode_next         = POWER_DOWN;
-      slot_next         = '0;
-      bit0_due_next     = 1'b0;
-      test_request_next = 1'b0;
-    end else begin
-      // A TEST edge during a run is ignored, and TSEL 10 to 14 selects nothing.
-      // The branch runs with the synchronised EN high, so an edge that arrives
-      // with EN or a clock before it is kept alike.
-      if (test_rise && mode != MEASURE && (TSEL <= 4'd9 || TSEL == 4'd15)) begin
-        test_request_next = 1'b1;
-        first_meas_next   = (TSEL == 4'd15) ? 4'd0 : TSEL;
-        run_all_next      = (TSEL == 4'd15);
-      end
-
+    if (awake)
       case (mode)
-        POWER_DOWN: begin
-          mode_next     = CONVERT;
-          slot_next     = '0;
-          bit0_due_next = 1'b0;
-        end
-
         // The falling edge of slot 0 has already finished the last code and
         // parked the array, so the run can start here.
         CONVERT:
-          if (slot == 4'd0 && test_request) begin
-            mode_next         = MEASURE;
-            test_request_next = 1'b0;
-            meas_next         = first_meas;
-            cycle_next        = '0;
-            phase_next        = '0;
-            bit0_due_next     = 1'b0;
+          if (slot == 4'd0 && owed) begin
+            mode_next     = MEASURE;
+            cycle_next    = '0;
+            phase_next    = '0;
+            bit0_due_next = 1'b0;
           end else begin
             slot_next     = (slot == FRAME_LAST) ? 4'd0 : slot + 4'd1;
             bit0_due_next = (slot == FRAME_LAST);
@@ -167,50 +178,73 @@ module horvan_ctrl #(
               if (run_all && meas != 4'd9)
                 meas_next = meas + 4'd1;
               else begin
-                mode_next     = CONVERT;
-                slot_next     = '0;
-                bit0_due_next = 1'b0;
-                run_done_next = 1'b1;
+                mode_next        = CONVERT;
+                slot_next        = '0;
+                bit0_due_next    = 1'b0;
+                owed_next        = queued;
+                meas_next        = queued_meas;
+                run_all_next     = queued_all;
+                queued_next      = 1'b0;
+                finished_next    = !queued;
               end
             end else
               cycle_next = cycle + 9'd1;
           end
         end
-
-        default: mode_next = POWER_DOWN;
       endcase
+
+    // TEST edges are taken at any time after reset, EN high or low. TSEL 10
+    // to 14 selects nothing, and a third edge while two runs wait is dropped.
+    if (test_rise) begin
+      finished_next = 1'b0;
+      if (test_valid && !owed_next) begin
+        owed_next    = 1'b1;
+        meas_next    = (TSEL == 4'd15) ? 4'd0 : TSEL;
+        run_all_next = (TSEL == 4'd15);
+      end else if (test_valid && !queued_next) begin
+        queued_next      = 1'b1;
+        queued_meas_next = (TSEL == 4'd15) ? 4'd0 : TSEL;
+        queued_all_next  = (TSEL == 4'd15);
+      end
     end
   end
 
+  always_ff @(posedge CLK or negedge awake)
+    if (!awake) begin
+      mode     <= CONVERT;
+      slot     <= '0;
+      bit0_due <= 1'b0;
+      cycle    <= '0;
+      phase    <= '0;
+    end else begin
+      mode     <= mode_next;
+      slot     <= slot_next;
+      bit0_due <= bit0_due_next;
+      cycle    <= cycle_next;
+      phase    <= phase_next;
+    end
+
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
-      mode         <= POWER_DOWN;
-      slot         <= '0;
-      bit0_due     <= 1'b0;
-      test_request <= 1'b0;
-      first_meas   <= '0;
-      run_all      <= 1'b0;
+      owed         <= 1'b0;
       meas         <= '0;
-      cycle        <= '0;
-      phase        <= '0;
+      run_all      <= 1'b0;
+      queued       <= 1'b0;
+      queued_meas  <= '0;
+      queued_all   <= 1'b0;
       result_ready <= 1'b0;
       result_index <= '0;
-      run_done     <= 1'b0;
-      PD_N         <= 1'b0;
+      finished     <= 1'b0;
     end else begin
-      mode         <= mode_next;
-      slot         <= slot_next;
-      bit0_due     <= bit0_due_next;
-      test_request <= test_request_next;
-      first_meas   <= first_meas_next;
-      run_all      <= run_all_next;
+      owed         <= owed_next;
       meas         <= meas_next;
-      cycle        <= cycle_next;
-      phase        <= phase_next;
+      run_all      <= run_all_next;
+      queued       <= queued_next;
+      queued_meas  <= queued_meas_next;
+      queued_all   <= queued_all_next;
       result_ready <= result_ready_next;
       result_index <= result_index_next;
-      run_done     <= run_done_next;
-      PD_N         <= en_meta;
+      finished     <= finished_next;
     end
 
   // Test cycle decode for the coming clock
@@ -235,9 +269,9 @@ module horvan_ctrl #(
     end
   end
 
-  // Integrator controls
-  always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N) begin
+  // Integrator controls, cleared by EN
+  always_ff @(posedge CLK or negedge awake)
+    if (!awake) begin
       TEN    <= 1'b0;
       CMPSEL <= 1'b0;
       IRST   <= 1'b0;
@@ -262,18 +296,23 @@ module horvan_ctrl #(
   // Each drive bit is the XOR of a rising-edge and a falling-edge flop, so
   // either edge can set it without a gated clock. Only one of the two flops
   // changes at a time, which keeps the outputs free of glitches.
+  //
+  // The pair has no asynchronous reset: clearing both flops at once would
+  // pulse a bit whose flops were both set, UP and DN of one plate together
+  // among them. awake forces the power-down levels instead, and the pair is
+  // cleared on the clock edges that the EN synchroniser needs to release it.
   drive_t drive_rise, drive_fall;
   drive_t want_rise, want_fall;
   drive_t drive;
 
   assign drive = drive_rise ^ drive_fall;
 
-  assign SMP   = drive.smp;
-  assign TOP   = drive.top;
-  assign CMV   = drive.cmv;
-  assign UP    = drive.up;
-  assign DN    = drive.dn;
-  assign CMPCK = drive.cmpck;
+  assign SMP   = drive.smp && awake;
+  assign TOP   = drive.top || !awake;
+  assign CMV   = drive.cmv || !awake;
+  assign UP    = drive.up & {9{awake}};
+  assign DN    = drive.dn & {9{awake}};
+  assign CMPCK = drive.cmpck && awake;
 
   always_comb begin
     want_rise = drive;
@@ -281,8 +320,6 @@ module horvan_ctrl #(
                    || (integrating && phase_next == DECIDE_PHASE);
 
     case (mode_next)
-      POWER_DOWN: want_rise = DRIVE_IDLE;
-
       CONVERT:
         if (mode != CONVERT)
           want_rise = DRIVE_IDLE;
@@ -309,34 +346,32 @@ module horvan_ctrl #(
     want_fall       = drive;
     want_fall.cmpck = 1'b0;
 
-    if (mode == POWER_DOWN)
-      want_fall = DRIVE_IDLE;
-    else if (mode == CONVERT) begin
+    if (mode == CONVERT) begin
       if (slot == 4'd0) begin
         want_fall.up  = '0;
         want_fall.dn  = '0;
         want_fall.top = 1'b1;
-        want_fall.smp = !test_request;
-        want_fall.cmv = test_request;
+        want_fall.smp = !owed;
+        want_fall.cmv = owed;
       end else if (slot == 4'd1)
         want_fall.top = 1'b0;
       else if (slot == 4'd2)
         want_fall.cmv = 1'b1;
       else begin
-        want_fall.up = UP | (CMPQ ? bit_mask : 9'd0);
-        want_fall.dn = DN | (CMPQ ? 9'd0 : bit_mask);
+        want_fall.up = drive.up | (CMPQ ? bit_mask : 9'd0);
+        want_fall.dn = drive.dn | (CMPQ ? 9'd0 : bit_mask);
       end
     end
   end
 
-  always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N)
+  always_ff @(posedge CLK)
+    if (!awake)
       drive_rise <= '0;
     else
       drive_rise <= want_rise ^ drive_fall;
 
-  always_ff @(negedge CLK or negedge RST_N)
-    if (!RST_N)
+  always_ff @(negedge CLK)
+    if (!awake)
       drive_fall <= DRIVE_IDLE;
     else
       drive_fall <= want_fall ^ drive_rise;
@@ -370,19 +405,24 @@ module horvan_ctrl #(
     end
 
   // Results, falling edge
+  //
+  // A count is complete on the rising edge that raises result_ready, so it
+  // goes out even if EN falls in the half clock before. A code is not: its
+  // last decision is taken here, and bit0_due is gone once EN has fallen.
   always_ff @(negedge CLK or negedge RST_N)
     if (!RST_N) begin
       DOUT  <= '0;
       VALID <= 1'b0;
       TIDX  <= 4'd15;
       TDONE <= 1'b0;
-    end else if (mode == POWER_DOWN) begin
-      DOUT  <= '0;
-      VALID <= 1'b0;
-      TIDX  <= 4'd15;
-      TDONE <= 1'b0;
     end else begin
       VALID <= 1'b0;
+      TDONE <= finished;
+
+      if (!awake) begin
+        DOUT <= '0;
+        TIDX <= 4'd15;
+      end
 
       if (mode == CONVERT && slot == 4'd0 && bit0_due) begin
         DOUT  <= {code, CMPQ};
@@ -395,11 +435,6 @@ module horvan_ctrl #(
         TIDX  <= result_index;
         VALID <= 1'b1;
       end
-
-      if (run_done)
-        TDONE <= 1'b1;
-      if (test_rise)
-        TDONE <= 1'b0;
     end
 
 endmodule

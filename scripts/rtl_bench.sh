@@ -1,5 +1,5 @@
 #!/bin/sh
-# RTL bench: horvan_ctrl around the ideal model, then with the OTA offset out of range
+# RTL bench: horvan_ctrl around the ideal model, then with the OTA offset out of range both ways
 set -u
 
 dir=${SIGNOFF_DIR:-build/rtl_bench}
@@ -33,11 +33,17 @@ run() {
   fi
   echo "== $name"
   grep -v '^\(VCD\|.*\$finish called\)' "$log" | grep -v ' = ' || true
-  total=$((total + ${last##* }))
+
+  # the model reports a plate driven to both references with $error, which
+  # the bench itself does not see
+  model_errors=$(grep -c '^ERROR' "$log")
+  echo "model errors: $model_errors"
+  total=$((total + ${last##* } + model_errors))
 }
 
 run nominal
-run saturation +saturation +params=tests/cases/rtl_saturation.txt
+run saturation_high +saturation=255 +params=tests/cases/rtl_saturation.txt
+run saturation_low +saturation=0 +params=tests/cases/rtl_saturation_low.txt
 
 grep -h ' = ' "$dir/nominal.log"
 echo "failures = $total"

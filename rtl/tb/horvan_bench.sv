@@ -38,7 +38,11 @@ module horvan_bench;
     .TDONE (TDONE)
   );
 
-  always #(PERIOD / 2) CLK = !CLK;
+  bit clock_on = 1'b1;
+
+  always #(PERIOD / 2)
+    if (clock_on)
+      CLK = !CLK;
 
   // Check bookkeeping
   string group_names[$];
@@ -113,6 +117,21 @@ module horvan_bench;
     valid_last = (VALID === 1'b1);
   end
 
+  // UP and DN of one plate, on every change of either
+  bit      plates_watched = 1'b0;
+  longint  plate_changes  = 0;
+  int      plate_overlaps = 0;
+
+  always @(dut.up, dut.dn)
+    if (plates_watched) begin
+      plate_changes = plate_changes + 1;
+      if ((dut.up & dut.dn) !== 9'd0) begin
+        plate_overlaps = plate_overlaps + 1;
+        if (plate_overlaps <= 10)
+          $display("FAIL up_dn at %0.4f us: UP %b DN %b", $realtime / 1000.0, dut.up, dut.dn);
+      end
+    end
+
   // Stimulus helpers
   real held = 0.0;
 
@@ -179,19 +198,33 @@ module horvan_bench;
   // conversion code before it must be correct for the held input, and
   // conversions must resume after it with TDONE held high. The counts and the
   // number of codes before the run are left in run_counts and run_leading.
-  int run_counts[$];
-  int run_leading;
+  //
+  // saturated is the count that every measurement must give, or -1. A run
+  // with another queued behind it ends with TDONE low and no code after it,
+  // and a run that EN cut is read from measurement resume on.
+  int      run_counts[$];
+  int      run_leading;
+  longint  run_first_clock;
+  longint  run_last_clock;
+  int      reference[10];
+
+  initial
+    foreach (reference[i])
+      reference[i] = -1;
 
   task automatic read_run(input string group, input int select, input int leading_want,
-                          input bit saturated);
+                          input int saturated = -1, input bit queued = 1'b0,
+                          input int resume = -1);
     result_t result, previous;
     bit      got;
     bit      leading_done;
-    int      first = (select == 15) ? 0 : select;
+    int      first = (resume >= 0) ? resume : (select == 15) ? 0 : select;
     int      last  = (select == 15) ? 9 : select;
 
     run_counts.delete();
-    run_leading = 0;
+    run_leading     = 0;
+    run_first_clock = -1;
+    run_last_clock  = -1;
 
     forever begin
       next_result(result, got, MEASURE_CLOCKS + 3 * FRAME);
@@ -215,18 +248,23 @@ module horvan_bench;
     if (leading_want >= 0)
       check(group, run_leading == leading_want,
             $sformatf("TSEL %0d: %0d codes before the run, expected %0d", select, run_leading, leading_want));
+    run_first_clock = result.clock;
 
     for (int index = first; ; index++) begin
       check("run_order", result.index == index,
             $sformatf("TSEL %0d: TIDX %0d where measurement %0d is due", select, result.index, index));
-      check("tdone", result.done == (index == last),
+      check("tdone", result.done == (index == last && !queued),
             $sformatf("TSEL %0d: TDONE %0d with measurement %0d", select, result.done, index));
       check("counts", result.value <= 255,
             $sformatf("TSEL %0d: count %0d wider than 8 bits", select, result.value));
-      if (saturated)
-        check("saturation", result.value == 255,
-              $sformatf("TSEL %0d: count %0d of measurement %0d, saturated 255 expected",
-                        select, result.value, index));
+      if (saturated >= 0)
+        check("saturation", result.value == saturated,
+              $sformatf("TSEL %0d: count %0d of measurement %0d, saturated %0d expected",
+                        select, result.value, index, saturated));
+      else if (index < 10 && reference[index] >= 0)
+        check("counts", result.value == reference[index],
+              $sformatf("TSEL %0d: count %0d of measurement %0d, %0d in the first run",
+                        select, result.value, index, reference[index]));
       else if (index == 9)
         check("counts", result.value >= 127 && result.value <= 129,
               $sformatf("TSEL %0d: offset count %0d, ideal 128", select, result.value));
@@ -238,7 +276,7 @@ module horvan_bench;
               $sformatf("TSEL %0d: %0d clocks between counts", select, result.clock - previous.clock));
       run_counts.push_back(result.value);
       previous = result;
-      if (index == last)
+      if (index >= last)
         break;
       next_result(result, got, MEASURE_CLOCKS + FRAME);
       if (!got) begin
@@ -246,6 +284,7 @@ module horvan_bench;
         return;
       end
     end
+    run_last_clock = previous.clock;
 
     begin
       string listed = "";
@@ -255,11 +294,12 @@ module horvan_bench;
     end
 
     // conversions resume
-    for (int step = 0; step < 2; step++) begin
-      expect_code(group, $sformatf("TSEL %0d: code %0d after the run", select, step + 1), result, got);
-      if (got)
-        check("tdone", result.done, $sformatf("TSEL %0d: TDONE low on a code after the run", select));
-    end
+    if (!queued)
+      for (int step = 0; step < 2; step++) begin
+        expect_code(group, $sformatf("TSEL %0d: code %0d after the run", select, step + 1), result, got);
+        if (got)
+          check("tdone", result.done, $sformatf("TSEL %0d: TDONE low on a code after the run", select));
+      end
   endtask
 
   // The first result after EN or reset must be a correct code, on time.
@@ -344,50 +384,93 @@ module horvan_bench;
     end
   endtask
 
+  // Every queued result is taken: codes must be correct for the held input,
+  // and counts must equal the first run's.
+  task automatic take_results(input string group, input string what,
+                              output int codes, output int counts, output result_t last);
+    result_t result;
+    codes  = 0;
+    counts = 0;
+    last   = '0;
+    while (results.size() != 0) begin
+      result = results.pop_front();
+      last   = result;
+      if (result.index == CONVERSION) begin
+        codes++;
+        check_code(group, result, held, what);
+      end else begin
+        counts++;
+        check(group, result.index < 10 && reference[result.index] >= 0
+                     && result.value == reference[result.index],
+              $sformatf("%s: count %0d of measurement %0d", what, result.value, result.index));
+      end
+    end
+  endtask
+
+  // Analog controls at their power-down levels
+  task automatic check_power_down(input string group, input string what);
+    check(group, dut.pd_n === 1'b0 && dut.ten === 1'b0 && dut.cmpsel === 1'b0
+                 && dut.irst === 1'b0 && dut.sx === 1'b0 && dut.rup === 1'b0 && dut.rdn === 1'b0
+                 && dut.ph1 === 1'b0 && dut.ph2 === 1'b0 && dut.cmpck === 1'b0 && dut.smp === 1'b0
+                 && dut.up === 9'd0 && dut.dn === 9'd0 && dut.top === 1'b1 && dut.cmv === 1'b1,
+          $sformatf("%s: PD_N %b TEN %b IRST %b SX %b RUP %b RDN %b CMPCK %b SMP %b TOP %b UP %b DN %b",
+                    what, dut.pd_n, dut.ten, dut.irst, dut.sx, dut.rup, dut.rdn, dut.cmpck,
+                    dut.smp, dut.top, dut.up, dut.dn));
+  endtask
+
+  // TEN rises on the rising edge that starts a run
+  task automatic wait_run_start(input string group, output bit started);
+    started = 1'b0;
+    for (int waited = 0; waited < 3 * FRAME && !started; waited++) begin
+      @(posedge CLK);
+      #1;
+      started = (dut.ten === 1'b1);
+    end
+    check(group, started, $sformatf("no run within %0d clocks of the TEST edge", 3 * FRAME));
+  endtask
+
+  // Phase of the EN edges against the rising CLK edge, in 18 steps over a clock
+  function automatic real clock_phase(input int step);
+    return (step == 0) ? 0.01 : (step == 17) ? PERIOD - 0.01 : (step - 0.5) * PERIOD / 16.0;
+  endfunction
+
   // Main sequence
   initial begin : stimulus
-    result_t result;
+    result_t result, last;
     bit      got;
-    int      counts_early[$], counts_together[$];
-    int      leading_early, leading_together;
-    int      offset;
+    int      offset, select, saturated, codes, counts, leading;
+    int      leading_worst;
+    longint  pulse_clock, since_clock, run_end_clock;
     real     latency, worst_latency, worst_phase, phase;
     realtime since;
 
     start_up;
+    plates_watched = 1'b1;
 
-    if ($test$plusargs("saturation")) begin
+    if ($value$plusargs("saturation=%d", saturated)) begin
       check_stream("saturation", 3);
       pulse_test(4'd15);
-      read_run("saturation", 15, 1, 1'b1);
+      read_run("saturation", 15, 1, saturated);
     end else begin
       sweep_codes;
 
-      // every single measurement, from TEST edges at several points of a conversion
-      for (int select = 0; select <= 9; select++) begin
+      // every single measurement, from TEST edges at several points of a
+      // conversion; these counts are the reference for the runs below
+      for (select = 0; select <= 9; select++) begin
         offset = (select == 9) ? 10 : select % 8;
         set_input(-0.55 + 0.113 * select);
         expect_code("test_in_conversion", "before the TEST edge", result, got);
         wait_clocks(offset);
-        if (select == 8)
-          fork
-            pulse_test(4'd8);
-            read_run("test_in_conversion", 8, 1, 1'b0);
-            begin
-              // an edge during the run is ignored
-              wait_clocks(MEASURE_CLOCKS / 2);
-              pulse_test(4'd15);
-            end
-          join
-        else
-          fork
-            pulse_test(select[3:0]);
-            read_run("test_in_conversion", select, (offset <= 8) ? 1 : 2, 1'b0);
-          join
+        fork
+          pulse_test(select[3:0]);
+          read_run("test_in_conversion", select, (offset <= 8) ? 1 : 2);
+        join
+        if (run_counts.size() == 1)
+          reference[select] = run_counts[0];
       end
 
       // TSEL 10 to 14 start nothing, and clear TDONE
-      for (int select = 10; select <= 14; select++) begin
+      for (select = 10; select <= 14; select++) begin
         set_input(0.37 - 0.091 * select);
         expect_code("tsel_none", "before the TEST edge", result, got);
         if (select == 10)
@@ -400,18 +483,27 @@ module horvan_bench;
         check("tdone", TDONE === 1'b0, $sformatf("TDONE high after a TSEL %0d edge", select));
       end
 
-      // all ten measurements, with an edge during the run that must be ignored
+      // all ten measurements; an edge during the run queues one more run
+      // straight after it, and a further edge while that one waits is dropped
       set_input(0.0123);
-      expect_code("test_in_measurement", "before the TEST edge", result, got);
+      expect_code("test_queued", "before the TEST edge", result, got);
       wait_clocks(2);
       fork
         pulse_test(4'd15);
-        read_run("test_in_measurement", 15, 1, 1'b0);
+        read_run("test_queued", 15, 1, -1, 1'b1);
         begin
           wait_clocks(4 * MEASURE_CLOCKS + 777);
           pulse_test(4'd2);
+          wait_clocks(1000);
+          pulse_test(4'd6);
         end
       join
+      run_end_clock = run_last_clock;
+      read_run("test_queued", 2, 0);
+      check("test_queued", run_end_clock >= 0 && run_first_clock >= 0
+                           && run_first_clock - run_end_clock == MEASURE_CLOCKS + 1,
+            $sformatf("%0d clocks from the last count of a run to the first of the queued run",
+                      run_first_clock - run_end_clock));
 
       // EN low in a conversion
       set_input(-0.3217);
@@ -426,18 +518,23 @@ module horvan_bench;
       check_wake("en_drop", $realtime, latency);
       check_stream("en_drop", 3);
 
-      // EN low in a measurement
+      // EN low in a measurement: the run goes on with the cut measurement,
+      // from its start
+      set_input(-0.0871);
       expect_code("en_drop", "before the TEST edge", result, got);
       pulse_test(4'd15);
       wait_clocks(MEASURE_CLOCKS + 1500);
-      results.delete();
+      take_results("en_drop", "before EN falls", codes, counts, last);
+      check("en_drop", counts == 1 && last.index == 0,
+            $sformatf("%0d counts before EN falls, the last of measurement %0d", counts, last.index));
       EN = 1'b0;
       wait_clocks(6);
       check("en_drop", results.size() == 0, "a result while EN is low");
-      set_input(-0.0871);
       #(PERIOD / 3) EN = 1'b1;
-      check_wake("en_drop", $realtime, latency);
-      check_stream("en_drop", 3);
+      since_clock = clocks;
+      read_run("en_drop", 15, 0, -1, 1'b0, 1);
+      check("en_drop", run_first_clock >= 0 && run_first_clock - since_clock >= MEASURE_CLOCKS,
+            $sformatf("measurement 1 gave its count %0d clocks after EN rose", run_first_clock - since_clock));
 
       // reset in a conversion
       set_input(0.5123);
@@ -451,7 +548,7 @@ module horvan_bench;
       check_wake("reset", $realtime, latency);
       check_stream("reset", 3);
 
-      // reset in a measurement
+      // reset in a measurement ends the run
       expect_code("reset", "before the TEST edge", result, got);
       pulse_test(4'd15);
       wait_clocks(2 * MEASURE_CLOCKS + 321);
@@ -491,43 +588,36 @@ module horvan_bench;
       TEST = 1'b0;
       check_stream("test_through_reset", 3);
 
-      // a TEST edge a clock before EN and one with it
-      EN = 1'b0;
-      TSEL = 4'd5;
-      set_input(-0.1593);
-      wait_clocks(6);
-      check("test_and_en", results.size() == 0, "a result while EN is low");
-      #(PERIOD / 4) TEST = 1'b1;
-      #(PERIOD) EN = 1'b1;
-      read_run("test_and_en", 5, -1, 1'b0);
-      counts_early = run_counts;
-      leading_early = run_leading;
-      TEST = 1'b0;
-      EN = 1'b0;
-      wait_clocks(6);
-      check("test_and_en", results.size() == 0, "a result while EN is low");
-      #(PERIOD / 4);
-      TEST = 1'b1;
-      EN = 1'b1;
-      read_run("test_and_en", 5, -1, 1'b0);
-      counts_together = run_counts;
-      leading_together = run_leading;
-      TEST = 1'b0;
-      check("test_and_en", counts_early.size() == 1 && counts_together.size() == 1,
-            "a run missing after a TEST edge near EN");
-      if (counts_early.size() == 1 && counts_together.size() == 1)
-        check("test_and_en", counts_early[0] == counts_together[0],
-              $sformatf("counts %0d and %0d", counts_early[0], counts_together[0]));
-      check("test_and_en", leading_early <= 1 && leading_together <= 1,
-            $sformatf("%0d and %0d codes before the run", leading_early, leading_together));
-      $display("test_and_en: %0d code(s) before the run with TEST a clock before EN, %0d with TEST and EN together",
-               leading_early, leading_together);
+      // a TEST edge with EN, half a clock before it and 1 to 40 clocks before it
+      leading_worst = 0;
+      for (int lead = -1; lead <= 40; lead++) begin
+        EN = 1'b0;
+        TSEL = 4'd5;
+        set_input((6 * lead - 130.5) * LSB);
+        wait_clocks(6);
+        check("test_before_en", results.size() == 0, "a result while EN is low");
+        #(PERIOD / 4) TEST = 1'b1;
+        if (lead < 0)
+          #(PERIOD / 2);
+        else
+          #(lead * PERIOD);
+        EN = 1'b1;
+        read_run("test_before_en", 5, -1);
+        TEST = 1'b0;
+        check("test_before_en", run_counts.size() == 1,
+              $sformatf("no run with TEST %0d clocks before EN", lead));
+        check("test_before_en", run_leading <= 1,
+              $sformatf("%0d codes before the run with TEST %0d clocks before EN", run_leading, lead));
+        if (run_leading > leading_worst)
+          leading_worst = run_leading;
+      end
+      $display("test_before_en: at most %0d code(s) before the run", leading_worst);
 
       // phase of EN against CLK
       worst_latency = 0.0;
       worst_phase   = 0.0;
       for (int step = 0; step <= 17; step++) begin
-        phase = (step == 0) ? 0.01 : (step == 17) ? PERIOD - 0.01 : (step - 0.5) * PERIOD / 16.0;
+        phase = clock_phase(step);
         EN = 1'b0;
         wait_clocks(5);
         check("wake_phase", results.size() == 0, "a result while EN is low");
@@ -541,6 +631,97 @@ module horvan_bench;
           worst_phase   = phase;
         end
       end
+
+      // 10 ns EN pulses in a conversion, over the slots of the frame and the
+      // phases of the clock; no code may come out wrong
+      for (int step = 0; step <= 17; step++) begin
+        set_input((52 * step - 451.5) * LSB);
+        wait_clocks(FRAME + 2);
+        results.delete();
+        expect_code("en_pulse_conversion", "before the pulse", result, got);
+        repeat (step % FRAME)
+          @(posedge CLK);
+        @(posedge CLK);
+        #(clock_phase(step)) EN = 1'b0;
+        #10 EN = 1'b1;
+        wait_clocks(3 * FRAME);
+        take_results("en_pulse_conversion", $sformatf("pulse %0d", step), codes, counts, last);
+        check("en_pulse_conversion", codes >= 2 && counts == 0,
+              $sformatf("pulse %0d: %0d codes and %0d counts in three frames", step, codes, counts));
+      end
+
+      // 10 ns EN pulses in a measurement: the count is the reference count,
+      // from a measurement that ran to its end, or from its rerun
+      for (int step = 0; step <= 17; step++) begin
+        select = step % 10;
+        offset = (step == 17) ? MEASURE_CLOCKS - 1 :
+                 (step == 4 || step == 8) ? MEASURE_CLOCKS : 16 * (1 + 15 * step) + step % 16;
+        set_input((435.5 - 48 * step) * LSB);
+        wait_clocks(FRAME + 2);
+        results.delete();
+        expect_code("en_pulse_measurement", "before the TEST edge", result, got);
+        TSEL = select[3:0];
+        TEST = 1'b1;
+        wait_run_start("en_pulse_measurement", got);
+        TEST = 1'b0;
+        if (!got)
+          continue;
+        repeat (offset)
+          @(posedge CLK);
+        #(clock_phase(step)) EN = 1'b0;
+        pulse_clock = clocks;
+        #10 EN = 1'b1;
+        codes = 0;
+        forever begin
+          next_result(result, got, 2 * MEASURE_CLOCKS);
+          if (!got || result.index != CONVERSION)
+            break;
+          check_code("en_pulse_measurement", result, held, "code before the count");
+          codes++;
+          if (codes > 2 * MEASURE_CLOCKS / FRAME) begin
+            got = 1'b0;
+            break;
+          end
+        end
+        check("en_pulse_measurement", got, $sformatf("pulse %0d: no count", step));
+        if (got) begin
+          check("en_pulse_measurement", result.index == select && result.value == reference[select],
+                $sformatf("pulse %0d: count %0d of measurement %0d, %0d expected of %0d",
+                          step, result.value, result.index, reference[select], select));
+          check("en_pulse_measurement", result.clock - pulse_clock <= 2
+                                        || result.clock - pulse_clock >= MEASURE_CLOCKS,
+                $sformatf("pulse %0d: count %0d clocks after the pulse", step, result.clock - pulse_clock));
+          check("en_pulse_measurement", result.done, $sformatf("pulse %0d: TDONE low on the count", step));
+        end
+        check_stream("en_pulse_measurement", 2);
+      end
+
+      // CLK stopped 1000 clocks into a run, then EN low: every analog block
+      // powers down without a clock, and the run starts again with EN
+      set_input(0.2718);
+      wait_clocks(FRAME + 2);
+      results.delete();
+      expect_code("clock_stop", "before the TEST edge", result, got);
+      TSEL = 4'd15;
+      TEST = 1'b1;
+      wait_run_start("clock_stop", got);
+      TEST = 1'b0;
+      repeat (1000)
+        @(posedge CLK);
+      take_results("clock_stop", "before CLK stops", codes, counts, last);
+      #(PERIOD / 4) clock_on = 1'b0;
+      #1000;
+      check("clock_stop", dut.ten === 1'b1 && dut.pd_n === 1'b1, "OTA off before EN falls");
+      EN = 1'b0;
+      #0.1 check_power_down("clock_stop", "as EN falls");
+      #100_000 check_power_down("clock_stop", "100 us after EN fell");
+      clock_on = 1'b1;
+      wait_clocks(6);
+      check_power_down("clock_stop", "with CLK back");
+      check("clock_stop", results.size() == 0, "a result while EN is low");
+      #(PERIOD / 3) EN = 1'b1;
+      read_run("clock_stop", 15, 0);
+
       $display("wake_phase: worst first-code latency %0.3f clocks (%0.4f us), EN %0.2f ns after a rising CLK edge",
                worst_latency / PERIOD, worst_latency / 1000.0, worst_phase);
       $display("first_code_clocks = %0.3f", worst_latency / PERIOD);
@@ -550,6 +731,9 @@ module horvan_bench;
     // Bus and pulse monitors over the whole run
     check("valid", wide_valid == 0, $sformatf("VALID high for more than one clock %0d times", wide_valid));
     check("valid", unknown_clocks == 0, $sformatf("unknown outputs at %0d rising edges", unknown_clocks));
+    check("up_dn", plate_changes > 0 && plate_overlaps == 0,
+          $sformatf("UP and DN of one plate high together %0d times in %0d changes",
+                    plate_overlaps, plate_changes));
 
     foreach (group_names[i])
       $display("group %-20s %6d checks %4d failed", group_names[i], group_checks[i], group_failed[i]);
@@ -559,7 +743,7 @@ module horvan_bench;
 
   // Watchdog in simulated time
   initial begin
-    #60_000_000;
+    #150_000_000;
     $fatal(1, "bench did not reach its end");
   end
 

@@ -6,8 +6,8 @@ import re
 import sys
 
 USAGE = """usage: inl.py CODES
-CODES holds ten lines 'TIDX COUNT': TIDX 0 to 8 a capacitor and 9 the offset, once each in any order, COUNT 1 to 254.
-Blank lines and anything after '#' are ignored.
+CODES holds ten lines 'TIDX COUNT': TIDX 0 to 8 a capacitor and 9 the offset, once each in any order, COUNT 2 to 253.
+The first line may be the header 'TIDX COUNT'. Blank lines and anything after '#' are ignored.
 Writes build/inl/linearity.csv under the current directory."""
 
 BITS = 10
@@ -17,6 +17,12 @@ STEPS_PER_LSB = 16
 OUTPUT = os.path.join("build", "inl", "linearity.csv")
 
 LINE = re.compile(r"([0-9]+)\s+([0-9]+)", re.ASCII)
+HEADER = re.compile(r"TIDX\s+COUNT", re.ASCII)
+
+# The first decision of a measurement reads the integrator straight out of
+# reset, so a transition beyond the range can stop one count short of either end.
+SATURATED = (0, 255)
+NEAR_SATURATED = (1, 254)
 
 
 def read_counts(path):
@@ -35,18 +41,25 @@ def read_counts(path):
         if not text:
             continue
         where = f"{path}:{number}"
+        if HEADER.fullmatch(text):
+            if number != 1:
+                raise ValueError(f"{where}: the header 'TIDX COUNT' belongs on the first line")
+            continue
         match = LINE.fullmatch(text)
         if not match:
-            raise ValueError(f"{where}: expected 'TIDX COUNT', got {raw.strip()!r}")
+            raise ValueError(f"{where}: expected two numbers, TIDX and COUNT, got {raw.strip()!r}")
         index, count = int(match[1]), int(match[2])
         if index > OFFSET_INDEX:
             raise ValueError(f"{where}: TIDX {index} is not 0 to {OFFSET_INDEX}")
         if index in counts:
             raise ValueError(f"{where}: TIDX {index} repeats line {first_line[index]}")
-        if count in (0, 255):
+        if count in SATURATED:
             raise ValueError(f"{where}: count {count} of TIDX {index} is saturated")
+        if count in NEAR_SATURATED:
+            raise ValueError(f"{where}: count {count} of TIDX {index} is one step from saturation, "
+                             "so the transition may lie beyond the range")
         if count > 255:
-            raise ValueError(f"{where}: count {count} of TIDX {index} is not 1 to 254")
+            raise ValueError(f"{where}: count {count} of TIDX {index} is not 2 to 253")
         counts[index] = count
         first_line[index] = number
 

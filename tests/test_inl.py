@@ -99,6 +99,12 @@ class Reconstruction(unittest.TestCase):
 
         self.assertEqual(result.stdout.splitlines()[:2], printed)
 
+    def test_header_line(self):
+        """The tester's header on the first line changes nothing."""
+        result, rows = run(CASES / "inl_header.txt")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(rows, run(CASES / "inl_ideal.txt")[1])
+
     def test_ideal_counts_give_zero(self):
         """Every transition reads 153 over an offset of 137, exactly 1 LSB."""
         result, rows = run(CASES / "inl_ideal.txt")
@@ -199,6 +205,13 @@ class BadFiles(unittest.TestCase):
     def test_saturated_counts(self):
         self.check_fails(CASES / "inl_saturated_high.txt", "inl_saturated_high.txt:3:")
         self.check_fails(CASES / "inl_saturated_low.txt", "inl_saturated_low.txt:10:")
+
+    def test_counts_next_to_saturation(self):
+        self.check_fails(CASES / "inl_near_saturated_low.txt", "inl_near_saturated_low.txt:5: count 1")
+        self.check_fails(CASES / "inl_near_saturated_high.txt", "inl_near_saturated_high.txt:9: count 254")
+
+    def test_header_after_the_first_line(self):
+        self.check_fails(CASES / "inl_header_late.txt", "inl_header_late.txt:4:")
 
     def test_count_out_of_range(self):
         self.check_fails(CASES / "inl_out_of_range.txt", "inl_out_of_range.txt:7:")

@@ -78,7 +78,7 @@ The runs use the testbench model/horvan_adc_bench.sv, which takes the model's pl
 | `+mct=K` | measurement K and then the offset, with their counts and the transition printed |
 | `+trace=FILE` | with `+mct`, the integrator output (N side less P side, in mV) at every decision of measurement K |
 
-The bench fails when a block run or a model run fails, prints nothing it should or leaves a file missing, and when any instance's counts saturate (0 or 255).
+The bench fails when a block run or a model run fails, prints nothing it should or leaves a file missing, and when any instance's count lies at an end of its range (0, 1, 254 or 255), which the reconstruction refuses.
 
 `make model` runs the bench at tt. `make mct BIT=7` compiles the model and runs measurement 7 and the offset with the parameters of the last `make model` (ideal when there are none), and prints both counts and the transition (count_7 - count_9)/16 in LSB.
 

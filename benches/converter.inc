@@ -4,12 +4,12 @@
 
 xsupply avdd dvdd bench_supply
 xrefs vrefp vrefn vcm bench_refs
-xclock clk bench_clock
+xclock clk bench_clock cycles={clock_cycles}
 xreset rst_n bench_step t=20n from=0 to=1
 
 * enable, test request and measurement select; decks override the defaults
-.param enable_at=100n test_at=200n test_to=0 tsel=15
-xenable en bench_step t={enable_at} from=0 to=1
+.param enable_at=100n enable_until=1k test_at=200n test_to=0 tsel=15 clock_cycles=0
+xenable en bench_step t={enable_at} from=0 to=1 back={enable_until}
 xtest test bench_step t={test_at} from=0 to={test_to}
 xtsel3 tsel3 bench_level level={floor(tsel/8)}
 xtsel2 tsel2 bench_level level={floor(tsel/4) - 2*floor(tsel/8)}

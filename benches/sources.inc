@@ -26,15 +26,15 @@ vinn inn_src 0 {1.2-vin}
 rinn inn_src VINN 1k
 .ends bench_input
 
-* 12 MHz clock, 0.5 ns edges, through 100 ohm
-.subckt bench_clock CLK delay=0
-vclk clk_src 0 pulse(0 {dvdd} {delay} 0.5n 0.5n 41.1667n 83.3333n)
+* 12 MHz clock, 0.5 ns edges, through 100 ohm; it stops low after cycles periods, or runs on with 0
+.subckt bench_clock CLK delay=0 cycles=0
+vclk clk_src 0 pulse(0 {dvdd} {delay} 0.5n 0.5n 41.1667n 83.3333n {cycles})
 rclk clk_src CLK 100
 .ends bench_clock
 
-* one logic level step at a given time, 0.5 ns edge, through 100 ohm
-.subckt bench_step OUT t=0 from=0 to=1
-vstep step_src 0 pwl(0 {from*dvdd} {t} {from*dvdd} {t+0.5n} {to*dvdd})
+* one logic level step at time t and back at time back, 0.5 ns edges, through 100 ohm
+.subckt bench_step OUT t=0 from=0 to=1 back=1k
+vstep step_src 0 pwl(0 {from*dvdd} {t} {from*dvdd} {t+0.5n} {to*dvdd} {back} {to*dvdd} {back+0.5n} {from*dvdd})
 rstep step_src OUT 100
 .ends bench_step
 

@@ -5,8 +5,8 @@
 // converter that counts the ones of 256 decisions for each selected capacitor,
 // with every PH2 switching step on its own rising edge. EN low clears the EN
 // synchroniser without a clock, which resets the sequencer and forces every
-// analog control to its power-down level; a TEST request and a measurement
-// that EN cut are kept and run once EN is back.
+// analog control to its power-down level, while a TEST request and a
+// measurement cut by EN are kept for when EN is back.
 
 `timescale 100ps / 100ps
 
@@ -75,9 +75,8 @@ module horvan_ctrl #(
   // EN synchroniser
   //
   // EN low or reset clears both stages at once, and they release on CLK.
-  // awake is the power-down control itself (PD_N) and the reset of the
-  // sequencer, so a pulse of any length shorter than a clock still restarts
-  // the frame from the top.
+  // awake is both PD_N and the reset of the sequencer, so even an EN pulse
+  // far shorter than a clock restarts the frame from the top.
   logic power_n;
   logic en_meta, awake;
 

@@ -429,6 +429,19 @@ module horvan_bench;
     check(group, started, $sformatf("no run within %0d clocks of the TEST edge", 3 * FRAME));
   endtask
 
+  // Fixed-seed random numbers for the mode changes
+  int random_seed = 2718;
+  int random_events[4];
+  int random_counts = 0;
+
+  initial
+    foreach (random_events[i])
+      random_events[i] = 0;
+
+  function automatic int random_below(input int limit);
+    return ($random(random_seed) & 32'h7fff_ffff) % limit;
+  endfunction
+
   // Phase of the EN edges against the rising CLK edge, in 18 steps over a clock
   function automatic real clock_phase(input int step);
     return (step == 0) ? 0.01 : (step == 17) ? PERIOD - 0.01 : (step - 0.5) * PERIOD / 16.0;
@@ -721,6 +734,57 @@ module horvan_bench;
       check("clock_stop", results.size() == 0, "a result while EN is low");
       #(PERIOD / 3) EN = 1'b1;
       read_run("clock_stop", 15, 0);
+
+      // random mode changes: EN drops shorter and longer than a clock, TEST
+      // edges and resets at random moments, every result checked as it comes
+      set_input(-0.2222);
+      wait_clocks(FRAME + 2);
+      results.delete();
+      for (int change = 0; change < 150; change++) begin
+        wait_clocks(random_below(3000));
+        #(random_below(83));
+        case (random_below(8))
+          0, 1: begin
+            EN = 1'b0;
+            #(1 + random_below(60)) EN = 1'b1;
+            random_events[0]++;
+          end
+          2: begin
+            EN = 1'b0;
+            wait_clocks(1 + random_below(40));
+            EN = 1'b1;
+            random_events[1]++;
+          end
+          3, 4, 5: begin
+            select = random_below(11);
+            TSEL = (select == 10) ? 4'd15 : select[3:0];
+            TEST = 1'b1;
+            wait_clocks(4);
+            TEST = 1'b0;
+            random_events[2]++;
+          end
+          6: begin
+            RST_N = 1'b0;
+            #(1 + random_below(100)) RST_N = 1'b1;
+            random_events[3]++;
+          end
+          default: ;
+        endcase
+        take_results("random_modes", $sformatf("change %0d", change), codes, counts, last);
+        random_counts += counts;
+      end
+
+      // the runs still owed come to their end, and conversions go on
+      for (int chunk = 0; chunk < 25; chunk++) begin
+        wait_clocks(MEASURE_CLOCKS + FRAME);
+        take_results("random_modes", "after the last change", codes, counts, last);
+        random_counts += counts;
+        if (counts == 0)
+          break;
+      end
+      check_stream("random_modes", 3);
+      $display("random_modes: %0d short EN drops, %0d long EN drops, %0d TEST edges, %0d resets, %0d counts",
+               random_events[0], random_events[1], random_events[2], random_events[3], random_counts);
 
       $display("wake_phase: worst first-code latency %0.3f clocks (%0.4f us), EN %0.2f ns after a rising CLK edge",
                worst_latency / PERIOD, worst_latency / 1000.0, worst_phase);

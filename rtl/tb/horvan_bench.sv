@@ -132,6 +132,44 @@ module horvan_bench;
       end
     end
 
+  // Each drive output is the XOR of a rising-edge and a falling-edge flop. If
+  // both flops of one output change at the same instant while the outputs are
+  // enabled, the output can pulse for the skew between them, which no
+  // zero-delay check above would see.
+  localparam int DRIVE_BITS = $bits(dut.ctrl.drive_rise);
+
+  logic [DRIVE_BITS - 1:0] rise_last = '0;
+  logic [DRIVE_BITS - 1:0] fall_last = '0;
+  realtime rise_changed [DRIVE_BITS];
+  realtime fall_changed [DRIVE_BITS];
+  int      pair_hazards = 0;
+
+  initial
+    for (int i = 0; i < DRIVE_BITS; i++) begin
+      rise_changed[i] = -1.0;
+      fall_changed[i] = -1.0;
+    end
+
+  always @(dut.ctrl.drive_rise) begin
+    for (int i = 0; i < DRIVE_BITS; i++)
+      if (dut.ctrl.drive_rise[i] !== rise_last[i]) begin
+        rise_changed[i] = $realtime;
+        if (plates_watched && fall_changed[i] == $realtime && dut.ctrl.awake === 1'b1)
+          pair_hazards = pair_hazards + 1;
+      end
+    rise_last = dut.ctrl.drive_rise;
+  end
+
+  always @(dut.ctrl.drive_fall) begin
+    for (int i = 0; i < DRIVE_BITS; i++)
+      if (dut.ctrl.drive_fall[i] !== fall_last[i]) begin
+        fall_changed[i] = $realtime;
+        if (plates_watched && rise_changed[i] == $realtime && dut.ctrl.awake === 1'b1)
+          pair_hazards = pair_hazards + 1;
+      end
+    fall_last = dut.ctrl.drive_fall;
+  end
+
   // Stimulus helpers
   real held = 0.0;
 
@@ -798,6 +836,8 @@ module horvan_bench;
     check("up_dn", plate_changes > 0 && plate_overlaps == 0,
           $sformatf("UP and DN of one plate high together %0d times in %0d changes",
                     plate_overlaps, plate_changes));
+    check("drive_pairs", pair_hazards == 0,
+          $sformatf("both flops of one drive output changed together %0d times", pair_hazards));
 
     foreach (group_names[i])
       $display("group %-20s %6d checks %4d failed", group_names[i], group_checks[i], group_failed[i]);

@@ -193,7 +193,8 @@ module horvan_ctrl #(
       endcase
 
     // TEST edges are taken at any time after reset, EN high or low. TSEL 10
-    // to 14 selects nothing, and a third edge while two runs wait is dropped.
+    // to 14 selects nothing, and an edge that finds a run owed and another
+    // queued is dropped.
     if (test_rise) begin
       finished_next = 1'b0;
       if (test_valid && !owed_next) begin

@@ -18,6 +18,18 @@ XPTAP AP TOPB VCM AVDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=5.1e-13 as=1.02e-12 pd=
 XNTAN AN TOP VCM AVSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u
 XPTAN AN TOPB VCM AVDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=5.1e-13 as=1.02e-12 pd=3.68u ps=7.36u
 
+* top-plate route estimates
+* X leaves the array at its outer edges, about 69 um from the axis, and runs about 75 um
+* to the comparator at the centre between AVSS lines, at 0.2 fF/um. A runs about 5 um
+* from its exit to its gate. Where X passes A's gate, past the AVSS line between them,
+* about 5 um at 0.02 fF/um couple the two, which adds to the bridge.
+CWXP XP AVSS 15f
+CWXN XN AVSS 15f
+CWAP AP AVSS 1f
+CWAN AN AVSS 1f
+CWXAP XP AP 0.1f
+CWXAN XN AN 0.1f
+
 * line estimates along the switch row, 70 um each at 0.2 fF/um, from the bootstrap
 * circuit at the row's outer end past ten switches
 CWIP VINP AVSS 14f

@@ -75,9 +75,9 @@ XNH2 nh endelay AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 p
 
 * boost capacitor, 20 um square, about 600 fF
 * The gate line carries about 60 fF of input gates, 14 fF of wire and 15 fF of the
-* circuit's own devices, so BOOT reaches about 87 % of AVDD above VIN. The off devices
-* on the top plate leak well under 1 nA at fast, 85 C, which droops it under 0.2 mV over the
-* 125 ns that SMP is high.
+* circuit's own devices, so BOOT settles 83 to 89 % of AVDD above VIN, depending on VIN
+* and the corner. Leakage off the top plate droops it by about 2 mV over the 125 ns that
+* SMP is high at fast, 85 C, which moves the gates' resistance by well under 1 %.
 XCB ctop cbot cap_cmim w=20u l=20u
 
 * charge to AVDD while holding; the wells of the PMOS on the top plate sit on it

@@ -18,9 +18,9 @@ xtopb TOPB bench_level level=0
 xsample VINP VINN BOOTP BOOTN XP AP XN AN VCM SMP SMPB TOP TOPB AVDD 0 sampler
 
 * .noise needs an operating point, and a bootstrap capacitor has none of its own, so each
-* BOOT node is held where the track bench sees it while sampling: VIN plus 0.87 of AVDD.
-vbootp BOOTP 0 {0.6 + 0.87*vdd}
-vbootn BOOTN 0 {0.6 + 0.87*vdd}
+* BOOT node is held where the track bench sees it while sampling: VIN plus 0.86 of AVDD.
+vbootp BOOTP 0 {0.6 + 0.86*vdd}
+vbootn BOOTN 0 {0.6 + 0.86*vdd}
 
 xswp0 BP0 0 0 CMV CMVB VINP BOOTP SMPB VREFP VREFN VCM AVDD 0 cdac_switch units=1
 xswp1 BP1 0 0 CMV CMVB VINP BOOTP SMPB VREFP VREFN VCM AVDD 0 cdac_switch units=2

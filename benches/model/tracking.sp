@@ -60,7 +60,7 @@ let run = 0
 foreach level 0.3 0.6 0.9
   alterparam vin = $level
   reset
-  tran 0.01n 70n 0 0.05n
+  tran 0.02n 70n 0 0.1n
   meas tran before find v(bp8) at=49.9n
   meas tran after find v(bp8) at=69.9n
   let mark = before + 0.632*(after - before)

@@ -47,6 +47,9 @@ XPS1 ps late AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2
 XPS2 start SMPB ps AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
 XNS1 start late AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
 XNS2 start SMPB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+* A little MIM on START slows its edge. Without it, a converter run at 1 MS/s stopped on
+* a timestep too small as START switched after a 0.6 ns step, and converged with it.
+XCS start AVSS cap_cmim w=1.6u l=1.6u
 
 * EN: START through two inverters, which sharpen the slow edge of late
 * The gates are small, so that a fast edge on SMPB kicks their outputs less than 0.05 V

@@ -59,6 +59,9 @@ XPS1 ps late AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2
 XPS2 start SMPB ps AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
 XNS1 start late AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
 XNS2 start SMPB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+* A little MIM on START slows its edge. Without it, a converter run at 1 MS/s stopped on
+* a timestep too small as START switched after a 0.6 ns step, and converged with it.
+XCS start AVSS cap_cmim w=1.6u l=1.6u
 
 * EN: START through two inverters, which sharpen the slow edge of late
 * The gates are small, so that a fast edge on SMPB kicks their outputs less than 0.05 V
@@ -87,9 +90,9 @@ XNH2 nh endelay AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 p
 
 * boost capacitor, 20 um square, about 600 fF
 * The gate line carries about 60 fF of input gates, 14 fF of wire and 15 fF of the
-* circuit's own devices, so BOOT reaches about 87 % of AVDD above VIN. The off devices
-* on the top plate leak well under 1 nA at fast, 85 C, which droops it under 0.2 mV over the
-* 125 ns that SMP is high.
+* circuit's own devices, so BOOT settles 83 to 89 % of AVDD above VIN, depending on VIN
+* and the corner. Leakage off the top plate droops it by about 2 mV over the 125 ns that
+* SMP is high at fast, 85 C, which moves the gates' resistance by well under 1 %.
 XCB ctop cbot cap_cmim w=20u l=20u
 
 * charge to AVDD while holding; the wells of the PMOS on the top plate sit on it

@@ -1,49 +1,39 @@
-* Horvan comparator: input mux, StrongARM latch, output inverters and SR latch
+* Horvan comparator: StrongARM with an array pair and an integrator pair, output inverters and SR latch
 .subckt comparator XP XN IP IN CMPSEL CMPSELB CMPCK Q QB AVDD AVSS
 
-* array leg, on while CMPSEL is low
-* The pair's gate dips about 0.1 V when the tail turns on and recovers through this gate
-* during the decision, so a mismatch in the gates' resistance reads as offset. 2u/4u halves
-* the resistance and its spread against 1u/2u, whose share was about 2 mV sigma at tt.
-XNXP GP CMPSELB XP AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
-XPXP GP CMPSEL XP AVDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
-XNXN GN CMPSELB XN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
-XPXN GN CMPSEL XN AVDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
-
-* integrator leg, on while CMPSEL is high
-* sized like the array leg; the OTA holds IP and IN at VCM while it is off, so
-* this open leg sees mid-rail on both sides and leaks nothing worth counting into X
-XNIP GP CMPSEL IP AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
-XPIP GP CMPSELB IP AVDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
-XNIN GN CMPSEL IN AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
-XPIN GN CMPSELB IN AVDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
-
 * tail
-* two in series, because the tail is the only path across AVDD in reset
+* Two CMPCK devices in series, because the tail is the only path across AVDD in reset,
+* then one select device a pair; CMPSEL is static through a decision. The narrow stack
+* limits the pair's current, which keeps the pair near weak inversion at fast, where a
+* tail four times as wide gave 0.18 mV of noise against 0.14 mV.
 XNT1 TAIL CMPCK TAILM AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 XNT2 TAILM CMPCK AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XNSA TAILA CMPSELB TAIL AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XNSI TAILI CMPSEL TAIL AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 
-* input pair
-* 8u/0.5u for offset, about 2.8 mV sigma from the pair's threshold mismatch.
-* Note that these thin gates leak into X through the array leg. At fast, 85 C we saw
-* 0.25 nA a side at 0.6 V while evaluating and 2.3 nA on a side at 0.9 V.
-XNIP1 DP GP TAIL AVSS sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52u ps=14.12u
-XNIN1 DN GN TAIL AVSS sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52u ps=14.12u
+* array pair, X on the gates
+* Wide and short for gm at the tail's current, which sets the noise; 4.8 um2 a device
+* gives about 2 mV of offset sigma.
+XNAP DP XP TAILA AVSS sg13_lv_nmos w=24u l=0.2u ng=8 ad=4.08e-12 as=5.1e-12 pd=26.72u ps=33.4u
+XNAN DN XN TAILA AVSS sg13_lv_nmos w=24u l=0.2u ng=8 ad=4.08e-12 as=5.1e-12 pd=26.72u ps=33.4u
+
+* integrator pair, on the OTA outputs
+* same as the array pair, so a test-mode decision takes the time of a conversion's
+XNIP DP IP TAILI AVSS sg13_lv_nmos w=24u l=0.2u ng=8 ad=4.08e-12 as=5.1e-12 pd=26.72u ps=33.4u
+XNIN DN IN TAILI AVSS sg13_lv_nmos w=24u l=0.2u ng=8 ad=4.08e-12 as=5.1e-12 pd=26.72u ps=33.4u
 
 * integration caps
-* About 75 fF slows the first phase to about 2 ns, which keeps the noise down and the
-* outputs' common-mode dip shallow. MIM rather than gate caps, because DP and DN sit at
-* AVDD in power-down and 16 um2 of thin gate leaked about 70 nA at fast, 85 C.
-XCDP DP AVSS cap_cmim w=7u l=7u
-XCDN DN AVSS cap_cmim w=7u l=7u
+* About 37 fF of MIM plus the two pairs' drains sets the first phase. MIM rather than gate caps, because DP and DN sit at AVDD in power-down.
+XCDP DP AVSS cap_cmim w=5u l=5u
+XCDN DN AVSS cap_cmim w=5u l=5u
 
 * cross-coupled pair
-* the NMOS pair's mismatch reaches the input at about a fifth, so 0.4u length
-* keeps it near 1 mV sigma; the PMOS pair's hardly reaches it at all
-XNLP OP ON DP AVSS sg13_lv_nmos w=2u l=0.4u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
-XNLN ON OP DN AVSS sg13_lv_nmos w=2u l=0.4u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
-XPLP OP ON AVDD AVDD sg13_lv_pmos w=2u l=0.2u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
-XPLN ON OP AVDD AVDD sg13_lv_pmos w=2u l=0.2u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+* Minimum length for regeneration speed. At 1.08 V, -20 C both devices sit near
+* threshold while the latch regenerates, so the time constant barely moves with width.
+XNLP OP ON DP AVSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=4.68u ps=9.36u
+XNLN ON OP DN AVSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=4.68u ps=9.36u
+XPLP OP ON AVDD AVDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=4.68u ps=9.36u
+XPLN ON OP AVDD AVDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=4.68u ps=9.36u
 
 * reset, 0.5u restores every node well inside the 41 ns low half
 XPRP OP CMPCK AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
@@ -87,25 +77,24 @@ XNB3 QB Q BN3 AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1
 XNB4 BN3 Q AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
 
 * wire estimates
-CWGP GP AVSS 2f
-CWGN GN AVSS 2f
 CWOP OP AVSS 1f
 CWON ON AVSS 1f
 
 * kick neutralisation
-* When the tail turns on, the pair's gates draw about 15 fC from X at tt (X falls some 30 mV
-* common mode); the array's P and N bottom plates give it back through unlike switches, so a
-* moved capacitor turned part of it into a code-dependent decision shift of 0.22 mV. NK rises
-* two inverter delays after CMPCK, as TAIL falls, and returns over half of that charge to
-* each gate through a small MIM cap. MIM, because NK sits at 0 V under X in power-down.
-* The off device of each inverter in power-down is stacked, twice as wide to keep its speed.
-* 2.2 um square (about 7.5 fF) left the least shift at tt, slow and fast of 2.0 and 2.2 um.
+* When the tail turns on, the array pair's gates draw charge from X itself, common mode
+* on both sides, and the P and N bottom plates give it back through unlike switches, so
+* a moved capacitor turns part of it into a code-dependent shift. NK rises two inverter
+* delays after CMPCK, as TAIL falls, and returns that charge to X through a small MIM cap
+* a side. MIM, because NK sits at 0 V under X in power-down. With X straight on the gates
+* the kick is no longer slowed by a series gate, so the two inverters are strong enough to
+* put NK's edge within about 0.1 ns of TAIL's at tt; weaker ones left a shift of 0.16 mV.
+* The off device of each inverter in power-down is stacked.
 XNKI1P ckb CMPCK AVDD AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
-XNKI1N1 ckb CMPCK nki1 AVSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
-XNKI1N2 nki1 CMPCK AVSS AVSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
-XNKI2P1 nki2 ckb AVDD AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
-XNKI2P2 nk ckb nki2 AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+XNKI1N1 ckb CMPCK nki1 AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XNKI1N2 nki1 CMPCK AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+XNKI2P1 nki2 ckb AVDD AVDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=4.68u ps=9.36u
+XNKI2P2 nk ckb nki2 AVDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=4.68u ps=9.36u
 XNKI2N nk ckb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
-XCNP GP nk cap_cmim w=2.2u l=2.2u
-XCNN GN nk cap_cmim w=2.2u l=2.2u
+XCNP XP nk cap_cmim w=2.2u l=2.2u
+XCNN XN nk cap_cmim w=2.2u l=2.2u
 .ends comparator

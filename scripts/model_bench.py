@@ -38,10 +38,6 @@ SINE_SAMPLES = 4096
 SINE_CYCLES = 127
 SINE_AMPLITUDE = 0.6 * 10 ** (-0.5 / 20)
 
-# The comparator integrates its input for about 2 ns before the latch takes over
-# (the integration caps on its first stage), so its noise bandwidth is 1/(2 x 2 ns).
-COMPARATOR_INTEGRATION_S = 2e-9
-
 FIGURE = re.compile(r"(?m)^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
@@ -403,9 +399,8 @@ def block_parameters(folder, header, netlist, corner, nominal_only=False):
 
         # noise, an estimate from .noise
         comparator = run_spice(os.path.join(blocks, "comparator"), "comparator_hold.sp", comparator_deck, header,
-                               netlist, ["comparator_density_v_rthz"])
-        params["comparator_noise_v"] = comparator["comparator_density_v_rthz"] / math.sqrt(2 * COMPARATOR_INTEGRATION_S)
-        sources["comparator_noise_v"] = "comparator_hold.sp, .noise over 1/(2 x 2 ns)"
+                               netlist, ["comparator_noise_v"])
+        take(comparator, ["comparator_noise_v"], "comparator_hold.sp, .noise weighted by the decision window")
         sampling = run_spice(os.path.join(blocks, "sampling_noise"), "sampling_noise.sp",
                              read(os.path.join(DECKS, "sampling_noise.sp")), header, netlist, ["sampling_noise_v"])
         take(sampling, ["sampling_noise_v"], "sampling_noise.sp, .noise")

@@ -9,7 +9,7 @@ corner_ss = slow
 corner_ff = fast
 signoff_corner = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 
-.PHONY: all rtl gds layout pex conv mct-tran mct-tran-gap2 crossings mismatch inl test clean
+.PHONY: all rtl gds layout pex conv mct-tran mct-tran-gap2 crossings mismatch comparator-noise-check inl test clean
 
 all: rtl
 
@@ -50,6 +50,10 @@ crossings: rtl gds
 
 mismatch: rtl gds
 	signoff sim signoff/horvan.toml dc8 --corner slow,fast --samples 5 --out build/mismatch
+
+# outside CI: the comparator's noise estimate against 1400 seeded transient decisions at slow
+comparator-noise-check:
+	signoff sim checks/comparator_noise.toml comparator_noise_tran --corner slow --out build/checks/comparator_noise
 
 inl:
 	python3 scripts/inl.py $(or $(CODES),$(error CODES must name a file of test codes))

@@ -58,19 +58,29 @@ vnoise XN XNG dc 0 ac 1
 xdut XPG XNG IP IN CMPSEL CMPSELB CMPCK Q QB AVDD 0 comparator
 
 * first phase held for the noise run
-* Each inductor holds its node at DC and is open from 1 kHz up. The series resistors are
-* 1 Tohm in the transients and are set to 1 ohm for .noise. Note that 1 GH inductors
-* stopped the transient at the clock edge with a timestep too small.
+* Each node is pulled to its level at DC through a 1 S source driven by its own voltage
+* slowed to a time constant of 1e6 s, so the pull is open at every frequency of the noise
+* run and the noiseless sources add nothing to it. vheld turns the pulls on for the held
+* runs only; inductors in their place stalled the transient at the clock edge.
+vheld held 0 0
 vhdrain hdrain 0 0.9
 vhout hout 0 {vdd}
-lhdp xdut.dp hdp 1e3
-rhdp hdp hdrain 1e12 noisy=0
-lhdn xdut.dn hdn 1e3
-rhdn hdn hdrain 1e12 noisy=0
-lhop xdut.op hop 1e3
-rhop hop hout 1e12 noisy=0
-lhon xdut.on hon 1e3
-rhon hon hout 1e12 noisy=0
+ecopydp copydp 0 xdut.dp 0 1
+rslowdp copydp slowdp 1g noisy=0
+cslowdp slowdp 0 1m
+bholddp xdut.dp 0 i = v(held)*(v(slowdp) - v(hdrain))
+ecopydn copydn 0 xdut.dn 0 1
+rslowdn copydn slowdn 1g noisy=0
+cslowdn slowdn 0 1m
+bholddn xdut.dn 0 i = v(held)*(v(slowdn) - v(hdrain))
+ecopyop copyop 0 xdut.op 0 1
+rslowop copyop slowop 1g noisy=0
+cslowop slowop 0 1m
+bholdop xdut.op 0 i = v(held)*(v(slowop) - v(hout))
+ecopyon copyon 0 xdut.on 0 1
+rslowon copyon slowon 1g noisy=0
+cslowon slowon 0 1m
+bholdon xdut.on 0 i = v(held)*(v(slowon) - v(hout))
 
 * breakpoints each 40 ps through a decision, moved in only for the runs that map its
 * sensitivity, where responses of a few uV must not depend on the step
@@ -286,10 +296,7 @@ alter @vfine[pulse] = [ 0 1 1 1p 1p 19p 40p ]
 alter vcen0 dc = 0
 alter vcen1 dc = 0
 alter vclk dc = 2*clock_level
-alter @rhdp[resistance] = 1
-alter @rhdn[resistance] = 1
-alter @rhop[resistance] = 1
-alter @rhon[resistance] = 1
+alter vheld dc = 1
 save all
 noise v(xdut.dp, xdut.dn) vnoise dec 20 1k 100g
 setplot previous

@@ -33,22 +33,30 @@ xcmp XPG XNG IP IN CMPSEL CMPSELB CMPCK Q QB AVDD 0 comparator
 vfine fine 0 pulse(0 1 9.5n 1p 1p 19p 40p)
 rfine fine 0 1k
 
-* The first phase of a decision, held: the tail conducts and the pair's drains sit
-* where the latch has not yet turned on. The inductors fix that point at DC and are
-* open from 1 kHz up, where the integration caps load the drains. Their series
-* resistors are 1 Tohm in the transients and 1 ohm for the held runs. Note that 1 GH
-* inductors stopped the transient at the clock edge with a timestep too small.
-.param hold=0.9
-vhdrain hdrain 0 {hold}
+* first phase held for the noise run
+* Each node is pulled to its level at DC through a 1 S source driven by its own voltage
+* slowed to a time constant of 1e6 s, so the pull is open at every frequency of the noise
+* run and the noiseless sources add nothing to it. vheld turns the pulls on for the held
+* runs only; inductors in their place stalled the transient at the clock edge.
+vheld held 0 0
+vhdrain hdrain 0 0.9
 vhout hout 0 {vdd}
-ldp xcmp.dp hdp 1e3
-rhdp hdp hdrain 1e12 noisy=0
-ldn xcmp.dn hdn 1e3
-rhdn hdn hdrain 1e12 noisy=0
-lop xcmp.op hop 1e3
-rhop hop hout 1e12 noisy=0
-lon xcmp.on hon 1e3
-rhon hon hout 1e12 noisy=0
+ecopydp copydp 0 xcmp.dp 0 1
+rslowdp copydp slowdp 1g noisy=0
+cslowdp slowdp 0 1m
+bholddp xcmp.dp 0 i = v(held)*(v(slowdp) - v(hdrain))
+ecopydn copydn 0 xcmp.dn 0 1
+rslowdn copydn slowdn 1g noisy=0
+cslowdn slowdn 0 1m
+bholddn xcmp.dn 0 i = v(held)*(v(slowdn) - v(hdrain))
+ecopyop copyop 0 xcmp.op 0 1
+rslowop copyop slowop 1g noisy=0
+cslowop slowop 0 1m
+bholdop xcmp.op 0 i = v(held)*(v(slowop) - v(hout))
+ecopyon copyon 0 xcmp.on 0 1
+rslowon copyon slowon 1g noisy=0
+cslowon slowon 0 1m
+bholdon xcmp.on 0 i = v(held)*(v(slowon) - v(hout))
 
 .control
 set num_threads=1
@@ -108,15 +116,13 @@ echo "comparator_window_coverage = $&coverage"
 * held first phase from here on
 alter @vprobe[pulse] = [ 0 0 0 1p 1p 1p 1 ]
 alter vck dc = 2*level[0]
-alter @rhdp[resistance] = 1
-alter @rhdn[resistance] = 1
-alter @rhop[resistance] = 1
-alter @rhon[resistance] = 1
-save i(ldp) i(ldn)
+alter vheld dc = 1
+save xcmp.dp xcmp.dn
 
-* offset from the pair's current difference and its slope
+* offset from the pair's current difference and its slope; the pulls are 1 S, so the
+* drains' difference in volts is the current difference in amps
 dc vdiff -1m 1m 2m
-let split = i(ldp) - i(ldn)
+let split = v(xcmp.dp) - v(xcmp.dn)
 let slope = (split[1] - split[0])/2m
 let offset = -split[0]/slope - 1m
 let gm = abs(slope)

@@ -238,7 +238,10 @@ alter vidiff dc = 0
 * more, and once with a 20 uV pulse in each of 12 slots that tile the time from the clock
 * edge to where OP and ON have parted by 20 mV. The responses there give the window w(t)
 * by which the decision weighs its input, and T = (integral w)^2 / (integral w^2) is the
-* length of the flat window with the same noise bandwidth.
+* length of the flat window with the same noise bandwidth. The integral of w comes from
+* the 20 uV step, because w has a long low tail before the edge (TAILA keeps the last
+* input while the tail is off) that the slots miss; it adds to that integral and hardly
+* to the integral of w^2.
 setplot const
 alter @vsel[pulse] = [ 0 0 0 1n 1n 1n 2n ]
 alter @vfine[pulse] = [ 0 1 99.5n 1p 1p 19p 40p ]
@@ -280,7 +283,7 @@ end
 setplot const
 let window_integral = mean(window)*12*slot
 let window_square = mean(window*window)*12*slot
-let integration_time = window_integral^2/window_square
+let integration_time = gain^2/window_square
 let coverage = window_integral/gain
 let integration_time_ns = integration_time/1n
 echo "integration_time_ns = $&integration_time_ns"
@@ -309,7 +312,7 @@ let area = 0.5*(weighted[0,points-2] + weighted[1,points-1])*(frequency_hz[1,poi
 let variance = mean(area)*(points - 1)
 let noise_value = 1000*sqrt(variance)
 let white_nv = 1e9*density[100]
-let covered = (coverage gt 0.8) and (coverage lt 1.2)
+let covered = (coverage gt 0.6) and (coverage lt 1.2)
 echo "density_100mhz_nv_rthz = $&white_nv"
 if covered
   echo "noise_mv = $&noise_value"

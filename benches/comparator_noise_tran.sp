@@ -107,7 +107,7 @@ end
 setplot const
 let window_integral = mean(window)*12*slot
 let window_square = mean(window*window)*12*slot
-let integration_time = window_integral^2/window_square
+let integration_time = gain^2/window_square
 let integration_time_ns = integration_time/1n
 let coverage = window_integral/gain
 echo "integration_time_ns = $&integration_time_ns"

@@ -23,9 +23,12 @@ XNIP DP IP TAILI AVSS sg13_lv_nmos w=24u l=0.2u ng=8 ad=4.08e-12 as=5.1e-12 pd=2
 XNIN DN IN TAILI AVSS sg13_lv_nmos w=24u l=0.2u ng=8 ad=4.08e-12 as=5.1e-12 pd=26.72u ps=33.4u
 
 * integration caps
-* About 37 fF of MIM plus the two pairs' drains sets the first phase. MIM rather than gate caps, because DP and DN sit at AVDD in power-down.
-XCDP DP AVSS cap_cmim w=5u l=5u
-XCDN DN AVSS cap_cmim w=5u l=5u
+* About 73 fF of MIM plus the two pairs' drains sets the first phase. The fast corner
+* needs it, where the pair runs nearest strong inversion and the bcs caps are small;
+* 37 fF left 0.17 mV of noise there. MIM rather than gate caps, because DP and DN sit
+* at AVDD in power-down.
+XCDP DP AVSS cap_cmim w=7u l=7u
+XCDN DN AVSS cap_cmim w=7u l=7u
 
 * cross-coupled pair
 * Minimum length for regeneration speed. At 1.08 V, -20 C both devices sit near

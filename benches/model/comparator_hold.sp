@@ -64,7 +64,8 @@ save cmpck avdd xcmp.op xcmp.on
 
 * decision window, as in the comparator bench: a decision 50 uV off zero, once with 20 uV
 * more, and once with a 20 uV pulse in each of 12 slots from the clock edge to where OP
-* and ON have parted by 20 mV; T = (integral w)^2 / (integral w^2)
+* and ON have parted by 20 mV; T = (integral w)^2 / (integral w^2), the first integral
+* from the 20 uV step
 setplot const
 let store = vector(4)
 let window = vector(12)
@@ -107,7 +108,7 @@ end
 setplot const
 let window_integral = mean(window)*12*slot
 let window_square = mean(window*window)*12*slot
-let integration_time = window_integral^2/window_square
+let integration_time = gain^2/window_square
 let coverage = window_integral/gain
 let integration_time_ns = integration_time/1n
 echo "comparator_window_ns = $&integration_time_ns"
@@ -144,7 +145,7 @@ let area = 0.5*(weighted[0,points-2] + weighted[1,points-1])*(frequency_hz[1,poi
 let variance = mean(area)*(points - 1)
 let noise_rms = sqrt(variance)
 let white = density[100]
-let covered = (coverage gt 0.8) and (coverage lt 1.2)
+let covered = (coverage gt 0.6) and (coverage lt 1.2)
 echo "comparator_density_v_rthz = $&white"
 if covered
   echo "comparator_noise_v = $&noise_rms"

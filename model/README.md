@@ -44,11 +44,11 @@ Capacitances are in farads and voltages in volts. Offsets are input-referred. Th
 | ota_offset_sigma_v | its spread | 0 | ota_offset.sp, seeds 1 to 10 |
 | comparator_offset_v | comparator offset of the nominal part, the trip point of its integrator leg with the sign turned | 0 | comparator_trip.sp |
 | comparator_offset_sigma_v | its spread | 0 | comparator_hold.sp, seeds 1 to 10 |
-| comparator_noise_v | input-referred noise of a decision | 0 | comparator_hold.sp, .noise |
+| comparator_noise_v | input-referred noise of a decision | 0 | comparator_hold.sp, .noise weighted by the decision window |
 | sampling_noise_v | differential noise that TOP freezes on the array | 0 | sampling_noise.sp, .noise |
 | vrefp_v, vrefn_v, vcm_v | references | 0.9, 0.3, 0.6 | |
 
-The comparator spread comes from the first stage alone. We hold the comparator in the first phase of a decision with its drains fixed by inductors at DC, and take the offset from the difference of the pair's currents over ten fixed seeds (2.24 mV at tt, where the comparator bench's trip search gives 2.40 mV for the whole comparator). Its noise is an estimate, because ngspice has no periodic noise. We take the input-referred density of the same held stage between 1 and 100 MHz, where it is white, and integrate it over 1/(2 x 2 ns), the noise bandwidth of the first phase's 2 ns integration. At slow the density is twice that at tt (27 against 13 nV/rtHz) with nearly the same pair transconductance. We have not traced which device adds it, so the slow figure is the least certain of the three.
+The comparator spread comes from the first stage alone. We hold the comparator in the first phase of a decision with its drains pulled to fixed levels at DC, and take the offset from the difference of the pair's currents over ten fixed seeds. Its noise is an estimate, because ngspice has no periodic noise. The array pair has X on its gates with nothing in series, so the band is set by the decision itself. We first map the window w(t) by which a decision weighs its input, from the response of the latch outputs to short pulses that tile the first phase, and take T = (integral of w)^2 / (integral of w^2), the length of a flat window with the same noise bandwidth (0.8 ns at tt, 1.5 ns at slow). The input-referred density of the held stage is then weighted by |sin(pi f T)/(pi f T)|^2 and integrated from 1 kHz. The same estimate gives noise_mv in the comparator bench, and `make comparator-noise-check` compares it at slow with 1400 transient decisions driven by seeded random sources at the pair's gates.
 
 The sampling noise is the differential .noise across the array, top plate against bottom plate, while the converter tracks, which is the charge that TOP freezes. It is put on the array's capacitance as a charge every time TOP opens, so X sees it attenuated like the input.
 

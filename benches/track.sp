@@ -121,69 +121,75 @@ save xp xn avdd vinp vinn bootp bootn smpb smp
 let stop = first + 36*frame
 tran 0.2n $&stop 0 2n
 
+* A stopped run leaves the measures below at stale values, so it prints nothing.
+let reached = vecmax(time)
+if reached lt stop - 1n
+  echo "error: the transient stopped at $&reached s"
+else
 * samples
-let vx = v(xp) - v(xn)
-foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let at = first + $n*frame + reading
-  meas tran value find vx at=$&at
-  echo "sample_$n = $&value"
-end
+  let vx = v(xp) - v(xn)
+  foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let at = first + $n*frame + reading
+    meas tran value find vx at=$&at
+    echo "sample_$n = $&value"
+  end
 
 * largest voltage between gate, drain and source of every device of the bootstrap
 * circuits and the input gates, over the whole run
 * The bulk is left out: a boosted NMOS has VIN + AVDD from gate to bulk, but across
 * its inverted channel, so its oxide sees VIN + AVDD less the channel at VIN.
-let across = 0
-foreach side p n
-  set s = xsample.xbs$side
-  set boot = boot$side
-  set vin = vin$side
-  * charge, boost and hold devices
-  let across = max(across, vecmax(abs(v({$s}.ctop) - v($boot))))
-  let across = max(across, vecmax(abs(v({$s}.ctop) - v(avdd))))
-  let across = max(across, vecmax(abs(v($boot) - v(avdd))))
-  let across = max(across, vecmax(abs(v({$s}.gate) - v({$s}.ctop))))
-  let across = max(across, vecmax(abs(v({$s}.gate) - v($boot))))
-  let across = max(across, vecmax(abs(v({$s}.cbot) - v($boot))))
-  let across = max(across, vecmax(abs(v({$s}.cbot) - v($vin))))
-  let across = max(across, vecmax(abs(v($boot) - v($vin))))
-  let across = max(across, vecmax(abs(v({$s}.cbot) - v({$s}.hold))))
-  let across = max(across, vecmax(abs(v({$s}.cbot))))
-  let across = max(across, vecmax(abs(v({$s}.gate) - v({$s}.en))))
-  let across = max(across, vecmax(abs(v({$s}.gate) - v(avdd))))
-  let across = max(across, vecmax(abs(v({$s}.gate) - v({$s}.cbot))))
-  let across = max(across, vecmax(abs(v({$s}.en) - v({$s}.cbot))))
-  let across = max(across, vecmax(abs(v({$s}.casc) - v($boot))))
-  let across = max(across, vecmax(abs(v({$s}.casc) - v(avdd))))
-  let across = max(across, vecmax(abs(v({$s}.casc) - v({$s}.hold))))
-  let across = max(across, vecmax(abs(v({$s}.casc))))
-  * delay and control gates, which stay between the rails
-  let across = max(across, vecmax(abs(v({$s}.late) - v(smp))))
-  let across = max(across, vecmax(abs(v({$s}.late) - v(avdd))))
-  let across = max(across, vecmax(abs(v({$s}.start) - v(smpb))))
-  let across = max(across, vecmax(abs(v({$s}.start) - v({$s}.late))))
-  let across = max(across, vecmax(abs(v({$s}.start) - v(avdd))))
-  let across = max(across, vecmax(abs(v({$s}.en) - v(avdd))))
-  let across = max(across, vecmax(abs(v({$s}.hold) - v({$s}.en))))
-  let across = max(across, vecmax(abs(v({$s}.hold) - v(avdd))))
-end
+  let across = 0
+  foreach side p n
+    set s = xsample.xbs$side
+    set boot = boot$side
+    set vin = vin$side
+* charge, boost and hold devices
+    let across = max(across, vecmax(abs(v({$s}.ctop) - v($boot))))
+    let across = max(across, vecmax(abs(v({$s}.ctop) - v(avdd))))
+    let across = max(across, vecmax(abs(v($boot) - v(avdd))))
+    let across = max(across, vecmax(abs(v({$s}.gate) - v({$s}.ctop))))
+    let across = max(across, vecmax(abs(v({$s}.gate) - v($boot))))
+    let across = max(across, vecmax(abs(v({$s}.cbot) - v($boot))))
+    let across = max(across, vecmax(abs(v({$s}.cbot) - v($vin))))
+    let across = max(across, vecmax(abs(v($boot) - v($vin))))
+    let across = max(across, vecmax(abs(v({$s}.cbot) - v({$s}.hold))))
+    let across = max(across, vecmax(abs(v({$s}.cbot))))
+    let across = max(across, vecmax(abs(v({$s}.gate) - v({$s}.en))))
+    let across = max(across, vecmax(abs(v({$s}.gate) - v(avdd))))
+    let across = max(across, vecmax(abs(v({$s}.gate) - v({$s}.cbot))))
+    let across = max(across, vecmax(abs(v({$s}.en) - v({$s}.cbot))))
+    let across = max(across, vecmax(abs(v({$s}.casc) - v($boot))))
+    let across = max(across, vecmax(abs(v({$s}.casc) - v(avdd))))
+    let across = max(across, vecmax(abs(v({$s}.casc) - v({$s}.hold))))
+    let across = max(across, vecmax(abs(v({$s}.casc))))
+* delay and control gates, which stay between the rails
+    let across = max(across, vecmax(abs(v({$s}.late) - v(smp))))
+    let across = max(across, vecmax(abs(v({$s}.late) - v(avdd))))
+    let across = max(across, vecmax(abs(v({$s}.start) - v(smpb))))
+    let across = max(across, vecmax(abs(v({$s}.start) - v({$s}.late))))
+    let across = max(across, vecmax(abs(v({$s}.start) - v(avdd))))
+    let across = max(across, vecmax(abs(v({$s}.en) - v(avdd))))
+    let across = max(across, vecmax(abs(v({$s}.hold) - v({$s}.en))))
+    let across = max(across, vecmax(abs(v({$s}.hold) - v(avdd))))
+  end
 
 * input gates
-let across = max(across, vecmax(abs(v(smpb) - v(vinp))))
-let across = max(across, vecmax(abs(v(smpb) - v(vinn))))
-foreach plate bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 btp
-  let across = max(across, vecmax(abs(v($plate) - v(bootp))))
-  let across = max(across, vecmax(abs(v($plate) - v(vinp))))
-  let across = max(across, vecmax(abs(v($plate) - v(smpb))))
+  let across = max(across, vecmax(abs(v(smpb) - v(vinp))))
+  let across = max(across, vecmax(abs(v(smpb) - v(vinn))))
+  foreach plate bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 btp
+    let across = max(across, vecmax(abs(v($plate) - v(bootp))))
+    let across = max(across, vecmax(abs(v($plate) - v(vinp))))
+    let across = max(across, vecmax(abs(v($plate) - v(smpb))))
+  end
+  foreach plate bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 btn
+    let across = max(across, vecmax(abs(v($plate) - v(bootn))))
+    let across = max(across, vecmax(abs(v($plate) - v(vinn))))
+    let across = max(across, vecmax(abs(v($plate) - v(smpb))))
+  end
+  let overdrive = across - supply
+  let gate_bulk = max(vecmax(v(bootp)), vecmax(v(bootn))) - supply
+  echo "overdrive_v = $&overdrive"
+  echo "gate_bulk_over_avdd_v = $&gate_bulk"
 end
-foreach plate bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 btn
-  let across = max(across, vecmax(abs(v($plate) - v(bootn))))
-  let across = max(across, vecmax(abs(v($plate) - v(vinn))))
-  let across = max(across, vecmax(abs(v($plate) - v(smpb))))
-end
-let overdrive = across - supply
-let gate_bulk = max(vecmax(v(bootp)), vecmax(v(bootn))) - supply
-echo "overdrive_v = $&overdrive"
-echo "gate_bulk_over_avdd_v = $&gate_bulk"
 .endc
 .end

@@ -141,3 +141,35 @@ With steps limited to exactly the 1 ns delay, the next clean-clone run lost mct_
 ## A test-mode decision turned over between two time points
 
 After the logic's delay became 1.2 ns, the agreement at tt read 76.1 mV: the transistors' eighth test-mode decision, on -2.62 mV at the integrator, went the other way from the model's, so cycle 9 differed by two CsR steps. A copy of the deck with the comparator's nodes saved showed the integrator and the gates still at -2.62 mV when CMPCK rose, and DP falling ahead of DN as it should; 0.80 ns after the edge OP led ON by 43 mV in the right direction, and at the next time point, 0.23 ns later, ON led OP by 178 mV. The latch regenerates with a time constant near 50 ps at tt, and at reltol 1e-3 the error control had let the step grow to more than four of them, so the integration, not the circuit, turned the decision over. With the delay at 1 ns the steps had fallen differently and the decision had come out right by chance. The same deck at reltol 1e-4 still took steps of up to 0.13 ns while the latch regenerated, and with trtol at 1 a step of 0.24 ns at the start of the first decision's regeneration turned that decision, an exact tie, over. The benches that judge decisions now put a breakpoint each 0.15 ns from 2.6 to 5.75 ns after a rising clock edge, where the comparator regenerates at every corner, so those steps stay under 0.08 ns: conv and dc8 after every edge, and the MSB test after the one edge of each 16-clock cycle on which the test-mode decision comes, checking that all 17 decisions came there. With breakpoints after every edge, the integrator values agreed within 0.2 mV with a run at reltol 1e-4, and with the final window the agreement reads 0.38 mV. dc8 gives the same codes as before at tt and in four of its five mismatch samples; in sample 2 the fourth code moved from 439 to 438 (0.46 to 0.57 LSB after offset and gain), and a run of that sample at reltol 1e-5 with a breakpoint every 0.1 ns from 2.2 to 6.6 ns gives 438 too, so the earlier code was the integration's. A tighter chgtol, which makes the error control watch the latch's femtofarad nodes, cost 1.8 times the run time on the MSB test and 2.4 times on dc8. A first version put the breakpoints after every edge in every converter bench and took `make test` from 135 to 185 CPU-minutes, most of it in the MSB test, where only one edge in 16 brings a decision; the final placement takes it to 164 CPU-minutes (clean-clone run of 3ef88c1).
+
+## The bootstrap boosted before the plates had moved
+
+In the first bootstrap circuit the boost followed SMP by about 2 ns at tt, so BOOT rose to VIN + AVDD while the PMOS halves of the input gates had not yet brought a plate that the last code left at VREFN up to a high input, and the NMOS gate saw more than AVDD across it. The delay node now carries a 6.3 um MIM capacitor, discharged through four stacked 0.5 um NMOS, which puts the boost about 5 ns after SMP at tt and 9 ns at slow.
+
+## The boost capacitor's bottom plate dipped below ground
+
+As the boost capacitor shared its charge with BOOT at the start of a sample, its bottom plate, released from AVSS at the same moment, was pushed 0.09 to 0.12 V below AVSS, which took the track bench's largest device voltage 0.12 V over AVDD at tt. The bottom plate is now held about 0.3 ns longer (HOLD is a NAND of EN and a delayed EN), and the starting NMOS is smaller, so the charge shares over about 1 ns and the dip stays under 0.05 V.
+
+## The bootstrap's cascode was overstressed as sampling ended
+
+When SMP fell, the cascode's source dropped to AVSS in about 0.1 ns while BOOT still sat at VIN + AVDD, and the cascode saw 1.34 V at tt and 1.43 V at slow. Its source can only sit a threshold below AVDD, so it cannot protect the pull-down before BOOT has fallen. The pull-down now waits about 0.3 ns on a delayed EN, and a wider PMOS from the boost capacitor lets BOOT fall with the bottom plate first.
+
+## Control edges kicked the bootstrap's gates beyond the rails
+
+SMPB's fast edge pushed the bootstrap's START and EN nodes up to 0.1 V above AVDD and pulled HOLD below AVSS, and one NAND device saw 1.19 V at slow. The control gates were made smaller, which left their outputs less kick to pass on, and the figure at slow fell to 0.088 V over AVDD.
+
+## Timestep too small as the boost started
+
+The active bench stopped with a timestep of 6e-21 s at 5.298 us, just as START switched after a 0.6 ns step, with no analog node diverging in saved waveforms. A 1.6 um MIM capacitor on START slows its edge and the run completes. This is the same collapse of the step as in the notes above, moved rather than explained.
+
+## The kick and leakage benches sampled from the operating point
+
+comparator_kick and comparator_leakage started with SMP high at the DC solution, where the boost capacitor leaves BOOT undefined. Both now start in hold and raise SMP themselves, as the logic does.
+
+## The logic testbench judged codes on exact code edges
+
+After the mode-change logic went in, the testbench reported failures at inputs such as 0.225 V, exactly 192 LSB, where the model read 703 and the bench expected 704, and at inputs set in the middle of a frame, which were judged against the code already under way. The bench now converts at half-LSB points and skips a frame after it sets an input.
+
+## A power-down case started no run
+
+The first power-down case with the clock stopped raised TEST 30 ns after reset, before the first clock edge. The TEST synchroniser resets high, so a level present at the first edge counts as held through reset, and no run started; the deck's own check that TEN was high when EN fell stopped it. TEST now rises at 90 ns and EN at 200 ns.

@@ -80,12 +80,14 @@ meas tran parted when split=20m rise=1
 let split_signed = v(xcmp.op) - v(xcmp.on)
 meas tran split_base find split_signed at=parted
 set parted_at = "$&parted"
+let run_end = parted + 0.2n
+set end_at = "$&run_end"
 let store[0] = edge
 let store[1] = parted
 let store[2] = split_base
 setplot const
 alter vdiff dc = -70u
-tran 0.5n 16n 0 0.02n
+tran 0.5n $end_at 0 0.02n
 let split_signed = v(xcmp.op) - v(xcmp.on)
 meas tran split_dc find split_signed at=$parted_at
 let store[3] = split_dc
@@ -99,7 +101,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   setplot const
   let delay = start + $k*slot
   alter @vprobe[pulse] = [ 0 -20u $&delay 1p 1p $&width 1 ]
-  tran 0.5n 16n 0 0.02n
+  tran 0.5n $end_at 0 0.02n
   let split_signed = v(xcmp.op) - v(xcmp.on)
   meas tran split_slot find split_signed at=$parted_at
   let window[$k] = (split_slot - store[2])/(20u*slot)

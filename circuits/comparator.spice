@@ -3,17 +3,17 @@
 
 * tail
 * Two CMPCK devices in series, because the tail is the only path across AVDD in reset,
-* then one select device a pair; CMPSEL is static through a decision. The narrow stack
-* limits the pair's current, which keeps the pair near weak inversion at fast, where a
-* tail four times as wide gave 0.18 mV of noise against 0.14 mV.
+* then one select device a pair, which CMPSEL holds through a decision. The narrow stack
+* limits the pair's current, which keeps the pair near weak inversion at fast. A tail
+* four times as wide gave about 30 % more noise there.
 XNT1 TAIL CMPCK TAILM AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 XNT2 TAILM CMPCK AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 XNSA TAILA CMPSELB TAIL AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 XNSI TAILI CMPSEL TAIL AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 
 * array pair, X on the gates
-* Wide and short for gm at the tail's current, which sets the noise; 4.8 um2 a device
-* gives about 2 mV of offset sigma.
+* Wide and short for gm at the tail's current, which sets the noise. 4.8 um2 a device
+* gave 3.2 mV of offset sigma over ten seeds at tt.
 XNAP DP XP TAILA AVSS sg13_lv_nmos w=24u l=0.2u ng=8 ad=4.08e-12 as=5.1e-12 pd=26.72u ps=33.4u
 XNAN DN XN TAILA AVSS sg13_lv_nmos w=24u l=0.2u ng=8 ad=4.08e-12 as=5.1e-12 pd=26.72u ps=33.4u
 

@@ -48,7 +48,7 @@ Capacitances are in farads and voltages in volts. Offsets are input-referred. Th
 | sampling_noise_v | differential noise that TOP freezes on the array | 0 | sampling_noise.sp, .noise |
 | vrefp_v, vrefn_v, vcm_v | references | 0.9, 0.3, 0.6 | |
 
-The comparator spread comes from the first stage alone. We hold the comparator in the first phase of a decision with its drains pulled to fixed levels at DC, and take the offset from the difference of the pair's currents over ten fixed seeds. Its noise is an estimate, because ngspice has no periodic noise. The array pair has X on its gates with nothing in series, so the band is set by the decision itself. We first map the window w(t) by which a decision weighs its input, from the response of the latch outputs to short pulses that tile the first phase, and take T = (integral of w)^2 / (integral of w^2), the length of a flat window with the same noise bandwidth (0.8 ns at tt, 1.5 ns at slow). The input-referred density of the held stage is then weighted by |sin(pi f T)/(pi f T)|^2 and integrated from 1 kHz. The same estimate gives noise_mv in the comparator bench, and `make comparator-noise-check` compares it at slow with 1400 transient decisions driven by seeded random sources at the pair's gates.
+The comparator spread comes from the first stage alone. We hold the comparator in the first phase of a decision with its drains pulled to fixed levels at DC, and take the offset from the difference of the pair's currents over ten fixed seeds. Its noise is an estimate, because ngspice has no periodic noise. The array pair has X on its gates with nothing in series, so the band is set by the decision itself. We first map the window w(t) by which a decision weighs its input, from the response of the latch outputs to short pulses that tile the first phase, and take T = (integral of w)^2 / (integral of w^2), the length of a flat window with the same noise bandwidth (1.3 ns at tt, 2.3 ns at slow and 0.95 ns at fast in the comparator bench). The first integral comes from the response to a small step, because w has a long, low tail before the clock edge that the pulses miss. The input-referred density of the held stage is then weighted by |sin(pi f T)/(pi f T)|^2 and integrated from 1 kHz. The same estimate gives noise_mv in the comparator bench, and `make comparator-noise-check` compares it at slow with 1400 transient decisions driven by seeded random sources at the pair's gates.
 
 The sampling noise is the differential .noise across the array, top plate against bottom plate, while the converter tracks, which is the charge that TOP freezes. It is put on the array's capacitance as a charge every time TOP opens, so X sees it attenuated like the input.
 

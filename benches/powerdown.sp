@@ -15,10 +15,11 @@ vsampler avdd avdd_sampler 0
 vswitch avdd avdd_switch 0
 vcomparator avdd avdd_comparator 0
 vintegrator avdd avdd_integrator 0
-* the logic's outputs follow its inputs by 1.2 ns and no transient step is longer than
+* the logic's outputs follow its inputs by 1.5 ns and no transient step is longer than
 * 1 ns, so d_cosim never cuts an analog step back to an output time (such cuts collapsed
-* the step); the 0.2 ns covers Icarus keeping time in 100 ps steps
-.model horvan_ctrl_model d_cosim delay=1.2n simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
+* the step); 1.2 ns, with 0.2 ns for Icarus keeping time in 100 ps steps, still let the
+* step collapse as CLK crossed the input bridge's threshold in the MSB test
+.model horvan_ctrl_model d_cosim delay=1.5n simulation="ivlng" sim_args=["$ROOT/build/rtl/horvan_ctrl.vvp"]
 
 * By default EN never rises and the clock keeps running. With stop_after above 0,
 * a TSEL 15 run starts instead, CLK stops low after stop_after clocks, and EN falls

@@ -7,22 +7,21 @@ Everything here is hand-written SPICE on the kit's devices, a SystemVerilog stat
 ## Block diagram
 
 ```
- VINP/VINN --> sampler --CMBUS--> cdac_switch x9 a side --bottom plates--> cdac_array
- VREFP VREFN VCM ---------------------^                                      | X (MSB caps), A (LSB caps)
-                                                                             |
-        +------ comparator input mux <----------+----------------------------+
-        |                                        | SX (test mode)             | TOP: X and A to VCM
-   comparator (StrongARM, SR latch)        integrator: ota + Cf + CsR --------+
-        |
+ VINP/VINN --> input gate on every bottom plate (NMOS on BOOT) --> cdac_array
+ sampler: one bootstrap a side --BOOTP/BOOTN--^        | X (MSB caps), A (LSB caps)
+ VREFP VREFN VCM --> cdac_switch x10 a side -----^     |
+                                                       |
+   comparator: array pair on X, integrator pair <------+-- SX (test mode)
+        |                                   integrator: ota + Cf + CsR
    horvan_ctrl (SystemVerilog) --> DOUT[9:0], VALID, TIDX[3:0], TDONE
 ```
 
 | Block | File | What it holds |
 |---|---|---|
-| sampler | circuits/sampler.spice | input gates onto CMBUS, CMBUS to VCM, top-plate gates to VCM |
+| sampler | circuits/sampler.spice | one bootstrap circuit a side, which holds BOOT at VIN + AVDD while SMP is high; top-plate gates to VCM |
 | cdac_array | circuits/cdac_array.spice, layout/cdac_array.py | 16, 8, 4, 2, 1 Cu on X, 8, 4, 2, 1 Cu and a 1 Cu termination on A, the bridge, 48 dummies; drawn common-centroid (doc/cdac_array.png) |
-| cdac_switch | circuits/cdac_switch.spice | one bottom plate's switches to VREFP, VREFN and CMBUS with their drivers (18 instances) |
-| comparator | circuits/comparator.spice | input mux, StrongARM, an equal inverter on each output, SR latch |
+| cdac_switch | circuits/cdac_switch.spice | one bottom plate's input gate (NMOS on BOOT, PMOS on SMPB), its gates to VREFP, VREFN and VCM and their drivers (20 instances, the termination's among them) |
+| comparator | circuits/comparator.spice | StrongARM with two NMOS input pairs, X on the array pair and the OTA outputs on the integrator pair, CMPSEL picking the tail; an equal inverter on each output, SR latch |
 | ota | circuits/ota.spice | two-stage Miller OTA with switched-capacitor CMFB and a self-biased reference |
 | integrator | circuits/integrator.spice | Cf, CsR, SX, reset, the hold-at-VCM switches and the CMFB clock pair |
 | horvan_adc | circuits/horvan_adc.spice | top level, with the logic in d_cosim and kit buffers on every control |
@@ -73,17 +72,27 @@ The drawn array has its own sign-off, `signoff run signoff/cdac_array.toml`, whi
 
 The model's agreement with the transistors in the MSB test is 0.38 mV at tt over cycles 2 to 16 (doc/agreement.png shows the cycles). An earlier run read 76.1 mV because one latch decision, on -2.62 mV at the integrator, had been turned over by a 0.23 ns transient step; the benches that judge decisions now place short steps through each one (doc/failures.md). The same change moved one code of dc8's mismatch sample 2 from 439 to 438, and a run of that sample at reltol 1e-5 with a breakpoint every 0.1 ns also gives 438, so linearity_mismatch reads 0.57 LSB where it read 0.46 LSB.
 
-## Commands
+## Set-up
+
+The tools below come with the machine image. The plots of `make datasheet` need two Python packages on top:
 
 ```
-make conv CORNER=ss VIN=0.45   # one conversion on transistors at a corner (tt, ss or ff); prints the code
+python3 -m pip install matplotlib numpy
+```
+
+## Commands
+
+VIN is the voltage on VINP, with VINN at 1.2 V - VIN, so 0.3 to 0.9 V spans the full scale. `make conv` refuses a VIN outside that range or an unknown CORNER, and `make mct` and `make mct-tran` a BIT outside 0 to 9, before anything is built.
+
+```
+make conv CORNER=ss VIN=0.45   # one conversion on transistors at a corner (tt, ss or ff); prints the code, and the code plus residue (fine_code)
 make mct-tran BIT=7            # 16 MSB-test cycles on transistors for capacitor 7 (default 8)
 make mct-tran-gap2             # the same with two clocks between the test-mode steps
 make layout                    # draws the array and runs DRC and LVS on it
 make pex                       # writes the extracted array to build/extracted
-make inl CODES=counts.txt      # DNL and INL of every code from the ten test counts
+make inl CODES=counts.txt      # DNL and INL of every code from the ten test counts (a first line TIDX COUNT is a header)
 make model                     # block runs at tt, the model's parameters, then the model bench (20 instances and a sine)
-make mct BIT=7                 # the model's test-mode measurement of capacitor 7 and the offset, with the count and transition
+make mct BIT=7                 # the model's test-mode measurement of capacitor 7 and the offset, with the count and transition (BIT=9: the offset alone)
 make flow                      # horvan_ctrl through the stock OpenROAD flow into build/flow
 make mismatch                  # dc8 on five mismatch samples at slow and at fast (outside CI)
 make crossings                 # conv and the block benches at the crossings of the datasheet (outside CI)

@@ -266,3 +266,200 @@ saved. Unless a row names another run, "where it stands" quotes the run of
      - low
      - EN rises 1 ns after a rising clock edge.
      - wakeup: 1.21 us at every corner.
+
+Findings at the rated speed
+---------------------------
+
+The signed-off converter was measured at its rated speed and in its mode changes,
+and the plan was changed for what those runs showed (F1 to F12). A reader who had no
+part in the change then read the changed plan (G1 to G5), and another read the changed
+circuits and logic, worked cases by hand and ran small decks of its own on the kit's
+models (V1 to V8). No clean-clone run of ``make test`` has been made on this
+design yet: every figure below comes from a run of one bench with ``signoff sim``
+on the commit that the row names, and a row that names none has not been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and where it stands
+   * - F1
+     - The sampling path alone held a 468.75 kHz sine to 46.0 dB SNDR at slow
+       (66.4 dB at tt): the input passed two transmission gates in series,
+       both near threshold at mid-rail, which added about 2.3 ns of delay there.
+     - high
+     - Each bottom plate takes the input through its own gate, whose NMOS gate
+       sits on a bootstrapped node at VIN + AVDD (one bootstrap circuit a side),
+       and CMBUS is gone. The gates are sized with their capacitors, so every
+       plate tracks with about 0.77 ns at tt.
+     - Row sampling_sndr (track.sndr_db, at least 68 dB at every corner):
+       73.3, 79.6 and 75.6 dB at tt, slow and fast (commit e054703)..
+   * - F2
+     - The array leg's mux PMOS made 95 % of the comparator's noise at slow,
+       0.43 mV rms at X.
+     - high
+     - Two input pairs on one StrongARM latch: X sits on the array pair's
+       gates with nothing in series, and CMPSEL picks the tail that fires. The
+       noise is estimated over the window in which a decision weighs its input,
+       measured on the comparator itself.
+     - Row comparator_noise (comparator.noise_mv, at most 0.15 mV at every
+       corner): 0.094, 0.070 and 0.116 mV at tt, slow and fast (commits 2e4f9e5, 4dedfb3 and 5b9cc4e).. A seeded transient decision curve at slow, outside CI
+       (``make comparator-noise-check``), fitted 0.081 mV against the estimate's
+       0.071 mV.
+   * - F3
+     - The model's 58.6 dB was the nominal part at 31 kHz; the 20 instances
+       read 58.0 dB median and 55.8 dB worst.
+     - medium
+     - The model bench converts a 467 kHz sine on every instance with noise on
+       and prints the median (sndr_db, the stretch row), the worst and the
+       nominal part at 31 kHz, at every corner.
+     - model.sndr_db 58.12 dB median and 55.89 dB worst at tt with the one-pair comparator (commit a24fd5f); 59.87 dB at tt with the two-pair comparator (commit 4dedfb3). Slow and fast have not been run.
+   * - F4
+     - 5 fF on A moved every MSB-array transition by 0.3 LSB, and A's route to
+       its gate had no estimate.
+     - medium
+     - Wire estimates from the floorplan on X, A and their coupling in the
+       sampler; the bridge checked on the extracted A node with them.
+     - array bench at tt: every major-carrier transition within 0.031 LSB of 1 (0.970 to 1.013) with the estimates in place and the 2.58 um bridge unchanged (commit 81d03f0). A's sensitivity is +0.062 LSB a fF and
+       that of X to A coupling -0.94 LSB a fF (array bench at tt with 1 fF added,
+       commit 81d03f0).
+   * - F5
+     - dc8 read the same codes at every corner, and 0.45, 0.6 and 0.75 V sit on
+       code edges, so the rows could not see sub-LSB changes.
+     - medium
+     - conv and dc8 print the code plus the residue at X before the tenth
+       decision over the LSB at X of the same run (transfer_error_lsb,
+       fine_error_lsb).
+     - Row linearity_fine (at most 0.5 LSB at every corner): 0.044 LSB at tt on the earlier front end (commit f97bbac); not yet run on this front end or at slow and fast. A quarter
+       LSB above the transition into code 513, found by bisecting conv at tt
+       (0.6005739 V), conv read 513.245 (commit 81d03f0).
+   * - F6
+     - The comparator's offset, 2.4 to 2.6 mV sigma, gave the converter several
+       LSB of offset that the datasheet did not state.
+     - low
+     - The comparator_offset bench prints each pair's offset, and the
+       datasheet states the converter's offset and gain error at 3 sigma.
+     - Row comparator_offset (array pair sigma at most 5 mV over 10 samples at
+       tt): array pair 3.20 mV sigma, integrator pair 2.05 mV (commit 2d7d8fd).
+   * - F7
+     - CLK stopped in a measurement and then EN low left TEN and PD_N high.
+     - medium
+     - EN low clears the EN synchroniser without a clock, which resets the
+       sequencer and drops every analog control.
+     - rtl_bench group clock_stop; row powerdown_clock_stopped (at most
+       500 nA at fast): 70.2 nA on the earlier front end (commit b94cf2f); the new front end reads 134 nA in the default case (commit e054703), and the stopped-clock case has not been run on it.
+   * - F8
+     - TEST raised 2 to 40 clocks before EN started no run.
+     - medium
+     - TEST edges are taken at any time after reset and kept until EN is up
+       and the run before has ended.
+     - rtl_bench group test_before_en (0 to 40 clocks).
+   * - F9
+     - RST_N could pulse UP and DN of one plate together through the XOR pairs.
+     - medium
+     - The drive pairs lose their asynchronous reset; EN and reset force the
+       outputs to their power-down levels instead.
+     - rtl_bench checks UP and DN on every change and flags both flops of a
+       pair changing at once; the model's errors count as failures.
+   * - F10
+     - A measurement out of range could read 1 and pass the reconstruction.
+     - medium
+     - scripts/inl.py refuses 1 and 254 as well as 0 and 255, naming the line.
+     - tests/test_inl.py with tests/cases/inl_near_saturated_low.txt and
+       inl_near_saturated_high.txt; rtl_bench saturates a measurement low.
+   * - F11
+     - A new user met a silent matplotlib failure, a VIN of 2 V simulated, BIT=-1
+       doing nothing, and a header line refused.
+     - low
+     - make refuses a wrong VIN, CORNER or BIT before building; ``make
+       datasheet`` names what is missing; inl.py takes a TIDX COUNT header.
+     - tests/test_inl.py (header cases); the README's set-up.
+   * - F12
+     - Codes near the MSB transition were 0.97 to 1.02 LSB wide on the
+       transistors, which the rows could not show.
+     - low
+     - As F5.
+     - As F5.
+   * - G1
+     - Boosting the NMOS gate before the plate moves puts 1.62 V across the
+       oxide at fast.
+     - medium
+     - The PMOS halves close first and the boost follows about 5 ns later (9 ns
+       at slow).
+     - Row device_voltage (track.overdrive_v, at most 0.1 V at every corner):
+       0.076, 0.088 and 0.076 V at tt, slow and fast (commit e054703); see V1 for a case the bench does not reach.
+   * - G2
+     - A 64 dB front end costs 2.1 dB of the quantisation floor.
+     - medium
+     - 68 dB at every corner; the model takes the tracking from a block run.
+     - sampling_sndr, and model.sndr_db as F3.
+   * - G3
+     - X to A coupling is outside every extraction.
+     - medium
+     - An estimate in the sampler until X's route and the gates are drawn into
+       the array cell.
+     - As F4.
+   * - G4
+     - CI would pass 180 CPU-minutes.
+     - medium
+     - Each bench measured; the decision steps shortened where the latch is
+       fast.
+     - Not met. Single-bench runs on this design cost conv 1.3, dc8 about 6.5, mct_tran about 12, comparator_kick 5.4 and track 5 to 6.4 CPU-minutes a run, which adds up to about 250 CPU-minutes for ``make test``, against 180.
+   * - G5
+     - A 20 ns EN low over r4 put out a wrong code with VALID.
+     - high
+     - As F7: EN resets the sequencer at once, and a cut conversion gives no
+       VALID while a cut measurement reruns.
+     - rtl_bench groups en_pulse_conversion and en_pulse_measurement, 10 ns EN
+       pulses at 18 clock phases.
+   * - V1
+     - The bootstrap's cascode sees AVDD + 0.175 V at slow when EN falls in the
+       middle of the boost (VIN 0.9 V), a case the track bench does not reach.
+     - medium
+     - Open. Hold the cascode's source at AVDD while boosting, and sweep the EN
+       fall across the boost instant in the track bench.
+     - Not yet covered.
+   * - V2
+     - The comparator kick row failed at every corner with an earlier two-pair
+       comparator on the new front end.
+     - medium
+     - Stronger NK inverters and the kick capacitors on X.
+     - comparator_kick: 0.028, -0.074 and 0.028 mV at tt, slow and fast
+       (commit d14b832).
+   * - V3
+     - Turning the bootstrap off pulls the input pin and every plate toward
+       AVSS for about 1 ns; with a 2 kohm source the sample moves 1.3 LSB.
+     - medium
+     - Open. The input gates must turn off before the boost capacitor's bottom
+       plate is grounded, with BOOT brought down alongside it.
+     - Not yet covered; the benches' 1 kohm source is not affected.
+   * - V4
+     - The array pair's gates leak 0.25 to 2.1 nA into X at fast, 85 C, above
+       the plan's 20 pA.
+     - low
+     - The droop is bounded by its own row.
+     - comparator_leakage: 0.132 LSB at fast (commit 2e4f9e5), limit 0.25.
+   * - V5
+     - device_voltage leaves out the bulk.
+     - low
+     - The track bench prints gate_bulk_over_avdd_v beside it.
+     - track: 0.77, 0.79 and 0.75 V over AVDD across the inverted channel.
+   * - V6
+     - The track bench's power-up case holds EN high from the start.
+     - low
+     - Open.
+     - Not yet covered.
+   * - V7
+     - A TEST pulse while CLK is stopped is lost.
+     - low
+     - The datasheet states that CLK must run while TEST is high.
+     - Datasheet, Ports.
+   * - V8
+     - A TEST edge with TSEL 10 to 14 clears TDONE with no run to raise it.
+     - low
+     - Open.
+     - Not yet covered.

@@ -32,6 +32,20 @@ Everything here is hand-written SPICE on the kit's devices, a SystemVerilog stat
 
 ## Results
 
+This revision samples through a bootstrapped gate on every bottom plate, has a comparator with two input pairs, and its logic resets at once on EN. It has not yet had a clean-clone run of `make test`. Its new rows were each run with `signoff sim` on one bench, on the commits that doc/design_review.rst names (Findings at the rated speed):
+
+| Row (our own) | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| sampling_sndr | track.sndr_db | at least 68 dB | 73.3 | 79.6 | 75.6 |
+| device_voltage | track.overdrive_v | at most 0.1 V | 0.076 | 0.088 | 0.076 |
+| comparator_noise | comparator.noise_mv | at most 0.15 mV | 0.094 | 0.070 | 0.116 |
+| comparator_offset | comparator_offset.array_offset_mv, sigma of 10 | at most 5 mV | 3.20 | | |
+| linearity_fine | dc8.fine_error_lsb | at most 0.5 LSB | 0.044 (earlier front end) | not run | not run |
+| powerdown_clock_stopped | powerdown.leakage_na | at most 500 nA | | | 70.2 (earlier front end) |
+| comparator_kick | comparator_kick.kick_shift_mv | within 0.1 mV | 0.028 | -0.074 | 0.028 |
+
+The model's near-Nyquist SNDR (median of the 20 instances at 467 kHz, the stretch row's figure) read 59.87 dB at tt with the two-pair comparator. The CPU time of `make test` on this revision is estimated from single-bench runs at about 250 CPU-minutes, over the 180 that CI allows; see Run time. The table below is that of the earlier design, from the clean-clone run of commit 3ef88c1.
+
 Every figure below comes from the run of `make test` on a clean clone of commit 3ef88c1 (`.ci/run` with an empty HOME), with the capacitor array extracted from its drawing and every other block on its schematic. That run repeats, for each row, the bench runs that `signoff sim signoff/horvan.toml BENCH --corner CORNER` makes (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -20 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). Every row is met. `signoff run` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and this run ended SIGNOFF PASS for the converter and for the drawn array, with signoff/pending empty.
 
 | Row | Figure | Limit | tt | slow | fast |
@@ -106,6 +120,9 @@ make test                      # everything that CI runs, then prints signoff/pe
 The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Verilog 13, KLayout with the kit's PCells, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that runs every bench at the corners and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make test` prints.
 
 ## Run time
+
+This revision is over budget. Single-bench runs cost conv about 1.3 CPU-minutes a run (0.8 before), dc8 about 6.5 a run, mct_tran about 12, comparator_kick 5.4, track 5 to 6.4 a corner and the model bench about 5, mostly because the 20 switches with their input and VCM gates and the two bootstrap circuits add about a third to the transistors that every converter bench evaluates, and because the comparator's slower regeneration at the bottom of the supply range needs decision steps to 8.6 ns there. The sum is estimated at about 250 CPU-minutes against 180. The figures below are those of the earlier design.
+
 
 The whole of `.ci/run` took 164.3 CPU-minutes (user time) and 32 minutes on 8 cores in the run of commit 3ef88c1: under the 180 CPU-minutes that CI allows, but above the 150 we aim at, because the breakpoints through each decision in conv and dc8 (doc/failures.md) cost about a quarter more on those benches. The table gives the wall time of each deck bench's runs in that run, printed by `python3 scripts/bench_times.py build/signoff/horvan build/signoff/cdac_array` from the run folders. More processes than cores shared the machine, so these minutes are an upper bound on each bench's CPU time. The command benches are not in the table: in the same run the model bench reported 2.3 CPU-minutes at each corner, the agreement bench took 11.0 minutes at tt (one transistor run and single-threaded block runs), the flow 2.7 minutes and the two logic benches a few seconds. The three planted faults of the converter took 11.4 minutes of wall time, most of it one agreement run and the conv runs.
 

@@ -15,36 +15,40 @@ Every figure here was run in ngspice 45 on the kit's models through `signoff sim
 | VREFP, VREFN, VCM | input | 0.9, 0.3 and 0.6 V from the system |
 | CLK | input | 12 MHz |
 | RST_N | input | asynchronous reset, active low |
-| EN | input | high converts continuously, low powers every analog block down |
-| TEST | input | a rising edge starts the measurements that TSEL selects |
+| EN | input | high converts continuously; low resets the sequencer and powers every analog block down at once, with or without CLK. A conversion cut by EN gives no VALID, and a measurement cut by EN runs again from its start |
+| TEST | input | a rising edge starts the measurements that TSEL selects; an edge while EN is low, any number of clocks before EN rises, is kept, and one edge during a run is queued behind it (a further one is dropped). CLK must run while TEST is high for the edge to be seen |
 | TSEL[3:0] | input | 15 runs all ten measurements in order, 0 to 9 runs that one alone, 10 to 14 start nothing |
-| DOUT[9:0] | output | conversion code, or in test mode the count on DOUT[7:0] |
+| DOUT[9:0] | output | conversion code, or in test mode the count on DOUT[7:0] with DOUT[9:8] at 0 |
 | VALID | output | high for one CLK period when DOUT is new |
 | TIDX[3:0] | output | measurement on DOUT (0 to 8 capacitor, 9 offset), 15 whenever DOUT holds a conversion code |
-| TDONE | output | high after the last measurement that TSEL selected, until the next TEST edge, EN low or reset |
+| TDONE | output | high after the last measurement that TSEL selected when no run is queued, until the next TEST edge, EN low or reset |
 
 AVDD and DVDD should come from the same rail. In power-down, the controls that stay high (TOP, CMV and the OTA's off signal) only drive transmission gates and power-down switches, so a DVDD up to 0.24 V below AVDD costs a few nA (see Power-down). No level shifter sits between the two domains.
 
 ## Conversion
 
-The input is sampled on the bottom plates of both arrays through CMBUS while the top plates sit at VCM. The first decision needs no capacitor. Each later decision moves one capacitor a side from VCM to VREFP or VREFN, mirrored on the other side, from the 16 Cu capacitor down to the 1 Cu capacitor of the LSB array, and the tenth decision gives bit 0. A decision of 1 means that the P-side top plate is below the N-side one.
+The input is sampled on the bottom plates of both arrays while the top plates sit at VCM. Each bottom plate, the termination's too, takes its side's input through its own transmission gate, whose NMOS gate a bootstrap circuit holds at VIN + AVDD while SMP is high, so the gate's resistance hardly moves with the input. The PMOS halves close first and the boost follows about 5 ns later (9 ns at slow), so that no gate at VIN + AVDD faces a plate that the last code left at VREFN. After sampling, each plate reaches VCM through its own gate. The first decision needs no capacitor. Each later decision moves one capacitor a side from VCM to VREFP or VREFN, mirrored on the other side, from the 16 Cu capacitor down to the 1 Cu capacitor of the LSB array, and the tenth decision gives bit 0. A decision of 1 means that the P-side top plate is below the N-side one.
 
 Each conversion takes twelve clock periods. The logic uses both clock edges, so that the array settles in the low half of each period and the comparator decides in the high half. With fN and rN the falling and rising edges of period N:
 
 | Edge | Action |
 |---|---|
-| f0 | bottom plates return to CMBUS, CMBUS leaves VCM, SMP and TOP close; the previous code goes out on DOUT with VALID |
+| f0 | bottom plates leave their references and VCM, SMP and TOP close and the plates track the input; the previous code goes out on DOUT with VALID |
 | f1 | TOP opens: the sample is taken |
 | r2 | SMP opens |
-| f2 | CMBUS returns to VCM |
+| f2 | the bottom plates return to VCM |
 | r3 to r12 | the comparator decides bits 9 to 0, one a period |
 | f3 to f11 | each decision moves the capacitor of the next bit |
 
-TOP opens before SMP and CMBUS moves last, each on its own edge, so the sampled charge does not depend on the input or on the order in which buffers happen to switch. After EN rises the logic takes two clocks to synchronise it, and the first code comes 14 clocks after EN.
+TOP opens before SMP and the VCM gates close last, each on its own edge, so the sampled charge does not depend on the input or on the order in which buffers happen to switch. After EN rises the logic takes two clocks to synchronise it, and the first code comes 14 clocks after EN.
+
+### What the source sees
+
+Each input sees 32 Cu of bottom plates while SMP is high, about 340 fF at tt (10.56 fF a unit) plus the input gates' junctions and about 14 fF of line, and the plates track it with a time constant of about 0.77 ns through the benches' 1 kohm source (tracking.sp in the model bench). At the start of each sample the plates come from the last code's references, so the source must deliver that charge within the first part of the 83 ns window. The benches drive the converter as a system would: VINP and VINN through 1 kohm each, VREFP, VREFN and VCM through 100 ohm each, digital inputs through 100 ohm with 0.5 ns edges, and the supplies through 1 ohm. Figures for other source impedances have not been run.
 
 ## Test mode
 
-In test mode the array is the input capacitor of a first-order incremental converter. The OTA with its feedback capacitors Cf (8 Cu a side) integrates the charge that the array delivers, CsR (half a unit a side) subtracts 8 LSB or adds 8 LSB of charge each cycle according to the last decision, and the SAR comparator reads the integrator output. Each measurement resets the integrator for 64 clocks, which outlast the OTA's 5 us start-up limit (TEN powers the OTA up with the first reset), and then runs 256 cycles of 16 clocks, at 750 kHz.
+In test mode the array is the input capacitor of a first-order incremental converter. The OTA with its feedback capacitors Cf (8 Cu a side) integrates the charge that the array delivers, CsR (half a unit a side) subtracts 8 LSB or adds 8 LSB of charge each cycle according to the last decision, and the SAR comparator reads the integrator output. Each measurement resets the integrator for 64 clocks, which outlast the OTA's 5 us start-up limit (TEN powers the OTA up with the first reset), and then runs 256 cycles of 16 clocks, at 750 kHz. A run of all ten measurements (TSEL 15) takes 10 x 260 x 16 = 41,600 clocks, 3.47 ms at 12 MHz, from the first clock after TEST is seen.
 
 Measurement k (0 to 8) puts capacitor k of the P side at VREFP and every lower capacitor at VREFN while the rest stay at VCM, with the N side mirrored, so the array delivers the charge of the major-carrier transition of bit k, ideally 1 LSB. Measurement 9 leaves every capacitor at VCM and gives the offset. One cycle runs as follows, one step a rising clock edge:
 

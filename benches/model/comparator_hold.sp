@@ -38,24 +38,26 @@ rfine fine 0 1k
 * slowed to a time constant of 1e6 s, so the pull is open at every frequency of the noise
 * run and the noiseless sources add nothing to it. vheld turns the pulls on for the held
 * runs only; inductors in their place stalled the transient at the clock edge.
+* The lag is 1 ohm into 1e6 F. With 1 Gohm into 1 mF, a 1 nS branch beside the 1 S pull,
+* one mismatch sample at slow found no DC operating point.
 vheld held 0 0
 vhdrain hdrain 0 0.9
 vhout hout 0 {vdd}
 ecopydp copydp 0 xcmp.dp 0 1
-rslowdp copydp slowdp 1g noisy=0
-cslowdp slowdp 0 1m
+rslowdp copydp slowdp 1 noisy=0
+cslowdp slowdp 0 1e6
 bholddp xcmp.dp 0 i = v(held)*(v(slowdp) - v(hdrain))
 ecopydn copydn 0 xcmp.dn 0 1
-rslowdn copydn slowdn 1g noisy=0
-cslowdn slowdn 0 1m
+rslowdn copydn slowdn 1 noisy=0
+cslowdn slowdn 0 1e6
 bholddn xcmp.dn 0 i = v(held)*(v(slowdn) - v(hdrain))
 ecopyop copyop 0 xcmp.op 0 1
-rslowop copyop slowop 1g noisy=0
-cslowop slowop 0 1m
+rslowop copyop slowop 1 noisy=0
+cslowop slowop 0 1e6
 bholdop xcmp.op 0 i = v(held)*(v(slowop) - v(hout))
 ecopyon copyon 0 xcmp.on 0 1
-rslowon copyon slowon 1g noisy=0
-cslowon slowon 0 1m
+rslowon copyon slowon 1 noisy=0
+cslowon slowon 0 1e6
 bholdon xcmp.on 0 i = v(held)*(v(slowon) - v(hout))
 
 .control

@@ -173,3 +173,7 @@ After the mode-change logic went in, the testbench reported failures at inputs s
 ## A power-down case started no run
 
 The first power-down case with the clock stopped raised TEST 30 ns after reset, before the first clock edge. The TEST synchroniser resets high, so a level present at the first edge counts as held through reset, and no run started; the deck's own check that TEN was high when EN fell stopped it. TEST now rises at 90 ns and EN at 200 ns.
+
+## The held comparator found no operating point at slow
+
+The model's comparator block held its latch in evaluation through 1 S pulls, each driven from a copy of its node through 1 Gohm into 1 mF. In CI one mismatch sample at slow found no DC operating point for the offset sweep, and the bench printed no offset. The solver saw a 1 nS branch beside each 1 S pull. The lag is now 1 ohm into 1e6 F, the same 1e6 s, and the sample converges at once (offset -1.92 mV). On another sample the offset, window and noise moved by under 0.3 %.

@@ -192,16 +192,16 @@ module horvan_ctrl #(
         end
       endcase
 
-    // TEST edges are taken at any time after reset, EN high or low. TSEL 10
-    // to 14 selects nothing, and an edge that finds a run owed and another
-    // queued is dropped.
-    if (test_rise) begin
+    // TEST edges are taken at any time after reset, EN high or low. An edge
+    // with TSEL 10 to 14 is ignored and leaves TDONE as it was, and an edge
+    // that finds a run owed and another queued is dropped.
+    if (test_rise && test_valid) begin
       finished_next = 1'b0;
-      if (test_valid && !owed_next) begin
+      if (!owed_next) begin
         owed_next    = 1'b1;
         meas_next    = (TSEL == 4'd15) ? 4'd0 : TSEL;
         run_all_next = (TSEL == 4'd15);
-      end else if (test_valid && !queued_next) begin
+      end else if (!queued_next) begin
         queued_next      = 1'b1;
         queued_meas_next = (TSEL == 4'd15) ? 4'd0 : TSEL;
         queued_all_next  = (TSEL == 4'd15);

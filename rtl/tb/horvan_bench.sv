@@ -520,18 +520,17 @@ module horvan_bench;
           reference[select] = run_counts[0];
       end
 
-      // TSEL 10 to 14 start nothing, and clear TDONE
+      // TSEL 10 to 14 start nothing, and TDONE stays high from the run before
       for (select = 10; select <= 14; select++) begin
         set_input(0.37 - 0.091 * select);
         expect_code("tsel_none", "before the TEST edge", result, got);
-        if (select == 10)
-          check("tdone", TDONE === 1'b1, "TDONE low before the TSEL 10 edge");
+        check("tdone", TDONE === 1'b1, $sformatf("TDONE low before the TSEL %0d edge", select));
         wait_clocks(3);
         fork
           pulse_test(select[3:0]);
           check_stream("tsel_none", 2 * FRAME);
         join
-        check("tdone", TDONE === 1'b0, $sformatf("TDONE high after a TSEL %0d edge", select));
+        check("tdone", TDONE === 1'b1, $sformatf("TDONE low after a TSEL %0d edge", select));
       end
 
       // all ten measurements; an edge during the run queues one more run

@@ -17,7 +17,7 @@ Every figure here was run in ngspice 45 on the kit's models through `signoff sim
 | RST_N | input | asynchronous reset, active low |
 | EN | input | high converts continuously; low resets the sequencer and powers every analog block down at once, with or without CLK. A conversion cut by EN gives no VALID, and a measurement cut by EN runs again from its start |
 | TEST | input | a rising edge starts the measurements that TSEL selects; an edge while EN is low, any number of clocks before EN rises, is kept, and one edge during a run is queued behind it (a further one is dropped). CLK must run while TEST is high for the edge to be seen |
-| TSEL[3:0] | input | 15 runs all ten measurements in order, 0 to 9 runs that one alone, 10 to 14 start nothing |
+| TSEL[3:0] | input | 15 runs all ten measurements in order, 0 to 9 runs that one alone, 10 to 14 start nothing and leave TDONE as it was |
 | DOUT[9:0] | output | conversion code, or in test mode the count on DOUT[7:0] with DOUT[9:8] at 0 |
 | VALID | output | high for one CLK period when DOUT is new |
 | TIDX[3:0] | output | measurement on DOUT (0 to 8 capacitor, 9 offset), 15 whenever DOUT holds a conversion code |

@@ -79,6 +79,7 @@ rck ck_src ckin 100
 XBCK cmpck ckin DVDD 0 sg13g2_buf_2
 XBSEL cmpsel 0 DVDD 0 sg13g2_buf_1
 XISEL cmpselb cmpsel DVDD 0 sg13g2_inv_1
+xsteps bench_decision_steps at={2*tclk}
 
 .control
 set num_threads=1
@@ -95,7 +96,7 @@ foreach m 0 1
     alterparam fire = $f
     reset
     save xp xn
-    tran 0.1n 925n 0 0.1n
+    tran 0.1n 925n 0 1n
     meas tran xp_first find v(xp) at=166.4n
     meas tran xn_first find v(xn) at=166.4n
     meas tran xp_last find v(xp) at=916.5n

@@ -177,3 +177,7 @@ The first power-down case with the clock stopped raised TEST 30 ns after reset, 
 ## The held comparator found no operating point at slow
 
 The model's comparator block held its latch in evaluation through 1 S pulls, each driven from a copy of its node through 1 Gohm into 1 mF. In CI one mismatch sample at slow found no DC operating point for the offset sweep, and the bench printed no offset. The solver saw a 1 nS branch beside each 1 S pull. The lag is now 1 ohm into 1e6 F, the same 1e6 s, and the sample converges at once (offset -1.92 mV). On another sample the offset, window and noise moved by under 0.3 %.
+
+## The active bench stopped in a comparator decision
+
+The active bench stopped at 3.004 us at tt with a timestep of 1.25e-21 s. Saved waveforms show the comparator regenerating on the array pair 3 to 4 ns after the clock edge, with OP and ON falling together, in steps of about 0.2 ns that grew until the step through the output's crossing collapsed. The active bench, unlike conv and dc8, had no short steps through its decisions. It now has the same bench_decision_steps source and runs through at tt (6.23 uA, 5.7 CPU-minutes). The kick and leakage benches take the same source in place of a step limit of 0.05 and 0.1 ns over the whole run, with the same figures within 0.001 mV and 0.001 LSB in half the time.

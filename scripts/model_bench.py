@@ -438,12 +438,15 @@ def block_parameters(folder, header, netlist, corner, nominal_only=False):
         # offsets over fixed seeds, two runs at a time
         ota_offset_deck = composed(os.path.join(ROOT, "benches", "ota_offset.sp"))
         comparator_deck = read(os.path.join(DECKS, "comparator_hold.sp"))
+        if comparator_deck.count(".param offset_only=0\n") != 1:
+            raise BenchError("comparator_hold.sp: no single .param offset_only=0")
+        offset_deck = comparator_deck.replace(".param offset_only=0\n", ".param offset_only=1\n")
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             ota_runs = [pool.submit(run_spice, os.path.join(blocks, f"ota_offset_{seed}"), "ota_offset.sp",
                                     ota_offset_deck, mismatch_header(header, seed), netlist, ["offset_mv"])
                         for seed in range(1, SEEDS + 1)]
             comparator_runs = [pool.submit(run_spice, os.path.join(blocks, f"comparator_{seed}"), "comparator_hold.sp",
-                                           comparator_deck, mismatch_header(header, seed), netlist,
+                                           offset_deck, mismatch_header(header, seed), netlist,
                                            ["comparator_offset_raw_v"])
                                for seed in range(1, SEEDS + 1)]
             ota_offsets = [run.result()["offset_mv"] * 1e-3 for run in ota_runs]

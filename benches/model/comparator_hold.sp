@@ -6,6 +6,10 @@ Horvan model parameters: comparator held in its evaluation phase, for its offset
 
 xsup AVDD DVDD bench_supply
 
+* offset_only 1 runs the held offset alone, for the mismatch seeds
+.param offset_only=0
+.csparam offset_only={offset_only}
+
 * one decision at 10 ns; the held runs set the clock's DC value high, for an evaluation
 vck ck_src 0 dc 0 pwl(0 0 10n 0 10.5n {dvdd})
 rck ck_src CKIN 100
@@ -69,9 +73,14 @@ save cmpck avdd xcmp.op xcmp.on
 * and ON have parted by 20 mV; T = (integral w)^2 / (integral w^2), the first integral
 * from the 20 uV step
 setplot const
+let level = vector(2)
+if offset_only
+  op
+  let const.level[0] = v(avdd)/2
+  setplot const
+else
 let store = vector(4)
 let window = vector(12)
-let level = vector(2)
 alter vdiff dc = -50u
 tran 0.5n 16n 0 0.05n
 meas tran supply find v(avdd) at=9n
@@ -117,6 +126,7 @@ let coverage = window_integral/gain
 let integration_time_ns = integration_time/1n
 echo "comparator_window_ns = $&integration_time_ns"
 echo "comparator_window_coverage = $&coverage"
+end
 
 * held first phase from here on
 alter @vprobe[pulse] = [ 0 0 0 1p 1p 1p 1 ]
@@ -136,6 +146,7 @@ echo "comparator_gm_s = $&gm"
 
 * noise, an estimate from .noise: the input-referred density of the held stage weighted
 * by the window's |sin(pi f T)/(pi f T)|^2, from 1 kHz
+if offset_only = 0
 alter vdiff dc = 0
 save all
 noise v(xcmp.dp, xcmp.dn) vnoise dec 20 1k 100g
@@ -153,6 +164,7 @@ let covered = (coverage gt 0.6) and (coverage lt 1.2)
 echo "comparator_density_v_rthz = $&white"
 if covered
   echo "comparator_noise_v = $&noise_rms"
+end
 end
 .endc
 .end

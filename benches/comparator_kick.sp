@@ -48,10 +48,6 @@ XBCK cmpck ckin DVDD 0 sg13g2_buf_2
 XBSEL cmpsel 0 DVDD 0 sg13g2_buf_1
 XISEL cmpselb cmpsel DVDD 0 sg13g2_inv_1
 
-* short steps through the decision only; elsewhere the step is the error control's,
-* up to 0.5 ns
-xsteps bench_decision_steps period=1 at=69.7n
-
 * capacitors 7 to 0 stay on VCM
 vup0 up0 0 0
 vdn0 dn0 0 0
@@ -93,12 +89,12 @@ foreach state 0 1
   let start = 0.3*$state
   alter vpattern dc = $state
   alter vdiff dc = start
-  tran 0.05n 90n 0 0.5n
+  tran 0.05n 90n 0 0.05n
   meas tran xp_level find v(xp) at=69.6n
   meas tran xn_level find v(xn) at=69.6n
   let residue = xp_level - xn_level
   alter vdiff dc = start + 1e-3
-  tran 0.05n 90n 0 0.5n
+  tran 0.05n 90n 0 0.05n
   meas tran xp_level find v(xp) at=69.6n
   meas tran xn_level find v(xn) at=69.6n
   let slope = (xp_level - xn_level - residue)/1e-3
@@ -110,7 +106,7 @@ foreach state 0 1
   repeat 8
     let mid = (lo + hi)/2
     alter vdiff dc = mid
-    tran 0.05n 90n 0 0.5n
+    tran 0.05n 90n 0 0.05n
     meas tran q_level find v(q) at=89.7n
     meas tran xp_level find v(xp) at=69.6n
     meas tran xn_level find v(xn) at=69.6n

@@ -180,4 +180,4 @@ The model's comparator block held its latch in evaluation through 1 S pulls, eac
 
 ## The active bench stopped in a comparator decision
 
-The active bench stopped at 3.004 us at tt with a timestep of 1.25e-21 s. Saved waveforms show the comparator regenerating on the array pair 3 to 4 ns after the clock edge, with OP and ON falling together, in steps of about 0.2 ns that grew until the step through the output's crossing collapsed. The active bench, unlike conv and dc8, had no short steps through its decisions. It now has the same bench_decision_steps source and runs through at tt (6.23 uA, 5.7 CPU-minutes). The kick and leakage benches take the same source in place of a step limit of 0.05 and 0.1 ns over the whole run, with the same figures within 0.001 mV and 0.001 LSB in half the time.
+The active bench stopped at 3.004 us at tt with a timestep of 1.25e-21 s. Saved waveforms show the comparator regenerating on the array pair 3 to 4 ns after the clock edge, with OP and ON falling together, in steps of about 0.2 ns that grew until the step through the output's crossing collapsed. The active bench, unlike conv and dc8, had no short steps through its decisions. It now has the same bench_decision_steps source and runs through at tt (6.23 uA, 5.7 CPU-minutes). The leakage bench takes the same source in place of a step limit of 0.1 ns over the whole run, with the same droop within 0.001 LSB at fast in half the time. The kick bench did the same with a 0.5 ns limit: it read the same at tt, but at slow its search lost the trip point and at fast it read -0.276 mV where the 0.05 ns limit reads 0.028 mV, so the kick bench keeps its 0.05 ns limit.

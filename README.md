@@ -32,21 +32,7 @@ Everything here is hand-written SPICE on the kit's devices, a SystemVerilog stat
 
 ## Results
 
-This revision samples through a bootstrapped gate on every bottom plate, has a comparator with two input pairs, and its logic resets at once on EN. It has not yet had a clean-clone run of `make test`. Its new rows were each run with `signoff sim` on one bench, on the commits that doc/design_review.rst names (Findings at the rated speed):
-
-| Row (our own) | Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| sampling_sndr | track.sndr_db | at least 68 dB | 73.3 | 79.6 | 75.6 |
-| device_voltage | track.overdrive_v | at most 0.1 V | 0.076 | 0.088 | 0.076 |
-| comparator_noise | comparator.noise_mv | at most 0.15 mV | 0.094 | 0.070 | 0.116 |
-| comparator_offset | comparator_offset.array_offset_mv, sigma of 10 | at most 5 mV | 3.20 | | |
-| linearity_fine | dc8.fine_error_lsb | at most 0.5 LSB | 0.044 (earlier front end) | not run | not run |
-| powerdown_clock_stopped | powerdown.leakage_na | at most 500 nA | | | 70.2 (earlier front end) |
-| comparator_kick | comparator_kick.kick_shift_mv | within 0.1 mV | 0.028 | -0.074 | 0.028 |
-
-The model's near-Nyquist SNDR (median of the 20 instances at 467 kHz, the stretch row's figure) read 59.87 dB at tt with the two-pair comparator. The CPU time of `make test` on this revision is estimated from single-bench runs at about 250 CPU-minutes, over the 180 that CI allows; see Run time. The table below is that of the earlier design, from the clean-clone run of commit 3ef88c1.
-
-Every figure below comes from the run of `make test` on a clean clone of commit 3ef88c1 (`.ci/run` with an empty HOME), with the capacitor array extracted from its drawing and every other block on its schematic. That run repeats, for each row, the bench runs that `signoff sim signoff/horvan.toml BENCH --corner CORNER` makes (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -20 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). Every row is met. `signoff run` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and this run ended SIGNOFF PASS for the converter and for the drawn array, with signoff/pending empty.
+This revision samples through a bootstrapped gate on every bottom plate, has a comparator with two input pairs, and its logic resets at once on EN. Every figure below comes from the run of `make test` on a clean clone of commit 7bfa3a9 (`.ci/run` with an empty HOME), with the capacitor array extracted from its drawing and every other block on its schematic. That run repeats, for each row, the bench runs that `signoff sim signoff/horvan.toml BENCH --corner CORNER` makes (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -20 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). `signoff run` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. That run ended SIGNOFF PASS for the drawn array and SIGNOFF FAIL for the converter, on one row: comparator_kick gave no figure at slow and fast, because that commit had let the kick bench take 0.5 ns steps outside the decision (doc/failures.md). The bench is back at 0.05 ns steps, and its figures in the table are those of the single-bench runs of commit d14b832. Every other row was met.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -55,36 +41,42 @@ Every figure below comes from the run of `make test` on a clean clone of commit 
 | linearity | dc8.max_error_lsb | at most 2 LSB | 0.46 | 0.46 | 0.46 |
 | linearity_mismatch | dc8.max_error_lsb, worst of 5 samples | at most 2 LSB | 0.57 | | |
 | wakeup | wakeup.enable_to_code_us, EN just after a clock edge | at most 2 us | 1.21 | 1.21 | 1.21 |
-| active_current | active.supply_current_ua | at most 50 uA | 3.85 | | |
-| powerdown_current | powerdown.leakage_na | at most 500 nA | | | 69.9 |
+| active_current | active.supply_current_ua | at most 50 uA | 6.23 | | |
+| powerdown_current | powerdown.leakage_na | at most 500 nA | | | 138.1 |
 | ota_gain | ota.gain_db | at least 60 dB | 72.8 | 75.7 | 67.9 |
 | ota_stability | ota.phase_margin_deg | at least 45 deg | 67.0 | 69.5 | 61.1 |
 | cmfb_stability | ota.cm_phase_margin_deg | at least 45 deg | 79.9 | 82.4 | 75.9 |
 | ota_startup | ota_wakeup.settle_us | at most 5 us | 0.83 | 1.00 | 0.83 |
-| test_mode | mct_tran.mct_error_lsb | at most 1 LSB | 0.07 | 0.14 | 0.02 |
-| inl_estimate | model.inl_rms_error_lsb (model) | at most 0.3 LSB | 0.049 | 0.048 | 0.048 |
-| model_agreement | agreement.integrator_error_mv (model against transistors) | at most 10 mV | 0.38 | | |
+| test_mode | mct_tran.mct_error_lsb | at most 1 LSB | 0.03 | 0.11 | 0.06 |
+| inl_estimate | model.inl_rms_error_lsb (model) | at most 0.3 LSB | 0.048 | 0.044 | 0.049 |
+| model_agreement | agreement.integrator_error_mv (model against transistors) | at most 10 mV | 7.05 | | |
 | logic_bench | rtl_bench.failures | 0 | 0 | | |
 | logic_reset | rtl_reset.unknown_outputs | 0 | 0 | | |
 | logic_routed | flow.route_violations | 0 | 0 | | |
-| logic_setup, logic_hold | flow.setup_slack_ns, flow.hold_slack_ns, worst of slow and fast | at least 0 ns | 3.72, 0.106 | | |
-| inl_estimate_max (stretch) | model.inl_max_error_lsb | at most 0.6 LSB | 0.160 | 0.132 | 0.146 |
-| sndr (stretch) | model.sndr_db | at least 58 dB | 58.6 | | |
+| logic_setup, logic_hold | flow.setup_slack_ns, flow.hold_slack_ns, worst of slow and fast | at least 0 ns | 2.70, 0.102 | | |
+| inl_estimate_max (stretch) | model.inl_max_error_lsb | at most 0.6 LSB | 0.146 | 0.137 | 0.139 |
+| sndr (stretch) | model.sndr_db, median of 20 instances near Nyquist | at least 58 dB | 59.2 | | |
 
 Rows of our own:
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| comparator_memory | comparator.trip_difference_mv | at most 0.5 mV | 0.03 | 0.03 | 0.03 |
+| sampling_sndr | track.sndr_db | at least 68 dB | 82.4 | 84.3 | 84.7 |
+| device_voltage | track.overdrive_v | at most 0.1 V | 0.078 | 0.087 | 0.076 |
+| linearity_fine | dc8.fine_error_lsb | at most 0.5 LSB | 0.032 | 0.077 | 0.097 |
+| comparator_noise | comparator.noise_mv | at most 0.15 mV | 0.094 | 0.070 | 0.116 |
+| comparator_offset | comparator_offset.array_offset_mv, sigma of 10 | at most 5 mV | 3.20 | | |
+| comparator_memory | comparator.trip_difference_mv | at most 0.5 mV | 0.03 | 0.00 | 0.03 |
+| comparator_kick | comparator_kick.kick_shift_mv | within 0.1 mV | 0.028 | -0.074 | 0.028 |
+| comparator_leakage | comparator_leakage.droop_lsb | at most 0.25 LSB | | | 0.128 |
 | ota_offset | ota_offset.offset_mv, sigma of 10 samples | at most 1.5 mV | 1.12 | | |
-| test_mode_transition | mct_tran.mct_lsb | at least 0.5 LSB | 1.07 | 1.14 | 0.98 |
-| powerdown_split_supply | powerdown.leakage_na, DVDD at 1.08 V | at most 500 nA | | | 72.5 |
-| comparator_kick | comparator_kick.kick_shift_mv | within 0.1 mV | 0.043 | 0.000 | 0.056 |
-| comparator_leakage | comparator_leakage.droop_lsb | at most 0.25 LSB | | | 0.170 |
+| test_mode_transition | mct_tran.mct_lsb | at least 0.5 LSB | 1.03 | 1.11 | 0.94 |
+| powerdown_split_supply | powerdown.leakage_na, DVDD at 1.08 V | at most 500 nA | | | 141.7 |
+| powerdown_clock_stopped | powerdown.leakage_na, CLK stopped 80 clocks into a TSEL 15 run | at most 500 nA | | | 138.3 |
 
 The drawn array has its own sign-off, `signoff run signoff/cdac_array.toml`, which gave SIGNOFF PASS in the same run: zero DRC errors, LVS matched, the planted layout fault caught by LVS, and array_linearity (array.max_error_lsb, at most 2 LSB) at every corner. Three planted faults were run in the converter's sign-off, and each was caught: the uncrossed N-side switches by conversion_typical, the logic fault by logic_bench, and CsR drawn at a full unit by model_agreement.
 
-The model's agreement with the transistors in the MSB test is 0.38 mV at tt over cycles 2 to 16 (doc/agreement.png shows the cycles). An earlier run read 76.1 mV because one latch decision, on -2.62 mV at the integrator, had been turned over by a 0.23 ns transient step; the benches that judge decisions now place short steps through each one (doc/failures.md). The same change moved one code of dc8's mismatch sample 2 from 439 to 438, and a run of that sample at reltol 1e-5 with a breakpoint every 0.1 ns also gives 438, so linearity_mismatch reads 0.57 LSB where it read 0.46 LSB.
+The model's agreement with the transistors in the MSB test is 7.05 mV at tt over cycles 2 to 16, against 0.38 mV on the design before the bootstrapped front end (doc/agreement.png shows the cycles of that earlier run). The model now gains about 0.45 mV a cycle on the transistors whichever way the cycle steps, so each cycle of the transistors carries a charge that the model leaves out, about 0.1 LSB of the MSB test's transition over 16 cycles. It is not traced yet. An earlier run read 76.1 mV because one latch decision, on -2.62 mV at the integrator, had been turned over by a 0.23 ns transient step; the benches that judge decisions now place short steps through each one (doc/failures.md).
 
 ## Set-up
 
@@ -121,29 +113,34 @@ The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Ver
 
 ## Run time
 
-This revision is over budget. Single-bench runs cost conv about 1.3 CPU-minutes a run (0.8 before), dc8 about 6.5 a run, mct_tran about 12, comparator_kick 5.4, track 5 to 6.4 a corner and the model bench about 5, mostly because the 20 switches with their input and VCM gates and the two bootstrap circuits add about a third to the transistors that every converter bench evaluates, and because the comparator's slower regeneration at the bottom of the supply range needs decision steps to 8.6 ns there. The sum is estimated at about 250 CPU-minutes against 180. The figures below are those of the earlier design.
+This revision is over budget. The run of `.ci/run` on commit 7bfa3a9 took 252 CPU-minutes (user time) and 59 minutes on 8 cores, against the 180 CPU-minutes that CI allows. Other simulations shared the machine during that run, so the figure is an upper bound, but single runs on a quiet core add up to about 200 all the same. The converter benches evaluate about a third more transistors than before the bootstrapped front end (the 20 switches with their input and VCM gates, and the two bootstrap circuits), and at the bottom of the supply range the comparator needs decision steps to 8.6 ns.
 
+Single runs on an otherwise idle core, each a single-threaded ngspice process: conv 1.1 CPU-minutes a run, dc8 about 7 a run (eight runs), mct_tran about 11 a run, and the same again for the transistor run inside the agreement bench and for the agreement that the CsR fault repeats, active 5.7, comparator_kick about 4.8 a corner, comparator_leakage 2.2 and track about 4 a corner. The model bench's block runs and model runs take about 5 CPU-minutes a corner, less about 2 since its comparator seeds run the offset alone.
 
-The whole of `.ci/run` took 164.3 CPU-minutes (user time) and 32 minutes on 8 cores in the run of commit 3ef88c1: under the 180 CPU-minutes that CI allows, but above the 150 we aim at, because the breakpoints through each decision in conv and dc8 (doc/failures.md) cost about a quarter more on those benches. The table gives the wall time of each deck bench's runs in that run, printed by `python3 scripts/bench_times.py build/signoff/horvan build/signoff/cdac_array` from the run folders. More processes than cores shared the machine, so these minutes are an upper bound on each bench's CPU time. The command benches are not in the table: in the same run the model bench reported 2.3 CPU-minutes at each corner, the agreement bench took 11.0 minutes at tt (one transistor run and single-threaded block runs), the flow 2.7 minutes and the two logic benches a few seconds. The three planted faults of the converter took 11.4 minutes of wall time, most of it one agreement run and the conv runs.
+Ways out that were tried and dropped: a 5 ns step limit with breakpoints around every clock edge gave the MSB test more points, not fewer; reltol 3e-4 saved about a fifth of conv's iterations but stopped dc8 at fast on a timestep too small; and 0.5 ns steps outside the decision lost the kick bench's trip point at slow.
+
+The table gives the wall time of each deck bench's runs in the run of commit 7bfa3a9, printed by `python3 scripts/bench_times.py build/signoff/horvan build/signoff/cdac_array` from the run folders. Far more processes than cores shared the machine in that run, so these minutes are an upper bound on each bench's CPU time and their sum exceeds the run's own user time. The command benches are not in the table: in the same run the model bench took about 6.5 minutes of wall time at each corner, the agreement bench 16.7 minutes at tt, the flow 4 minutes and the two logic benches under a minute. The three planted faults of the converter took 18.2 minutes of wall time, most of it one agreement run and five conv runs.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| active | 1 | 4.1 |
-| comparator | 3 | 5.5 |
-| comparator_kick | 3 | 9.2 |
-| comparator_leakage | 1 | 4.0 |
-| conv | 13 | 13.2 |
-| dc8 | 8 | 51.2 |
-| mct_tran | 3 | 33.2 |
-| ota | 3 | 1.9 |
+| active | 1 | 7.9 |
+| comparator | 3 | 10.4 |
+| comparator_kick | 3 | 15.5 |
+| comparator_leakage | 1 | 4.6 |
+| comparator_offset | 10 | 0.1 |
+| conv | 13 | 16.4 |
+| dc8 | 8 | 98.0 |
+| mct_tran | 3 | 63.0 |
+| ota | 3 | 2.4 |
 | ota_offset | 10 | 0.2 |
-| ota_wakeup | 3 | 3.8 |
-| powerdown | 2 | 1.1 |
-| wakeup | 3 | 2.2 |
+| ota_wakeup | 3 | 5.8 |
+| powerdown | 3 | 7.3 |
+| track | 3 | 20.4 |
+| wakeup | 3 | 4.3 |
 | array | 3 | 0.2 |
-| all | | 129.7 |
+| all | | 256.5 |
 
-A conversion at 5 ns output steps gives the same codes as at 1 ns at every corner (dc8), so the benches print at 5 ns. Every converter bench limits its transient step to 1 ns, below the logic's 1.2 ns output delay, and conv, dc8 and the MSB test add breakpoints each 0.15 ns through the comparator's regeneration after the clock edges that bring a decision (benches/sources.inc, doc/failures.md). The MSB test with two clocks between its steps is `make mct-tran-gap2`, outside CI.
+A conversion at 5 ns output steps gives the same codes as at 1 ns at every corner (dc8), so the benches print at 5 ns. Every converter bench limits its transient step to 1 ns, below the logic's 1.5 ns output delay, and conv, dc8, active and the MSB test add breakpoints each 0.15 ns through the comparator's regeneration after the clock edges that bring a decision (benches/sources.inc, doc/failures.md). The MSB test with two clocks between its steps is `make mct-tran-gap2`, outside CI.
 
 ## Open items
 

@@ -274,9 +274,11 @@ The signed-off converter was measured at its rated speed and in its mode changes
 and the plan was changed for what those runs showed (F1 to F12). A reader who had no
 part in the change then read the changed plan (G1 to G5), and another read the changed
 circuits and logic, worked cases by hand and ran small decks of its own on the kit's
-models (V1 to V8). No clean-clone run of ``make test`` has been made on this
-design yet: every figure below comes from a run of one bench with ``signoff sim``
-on the commit that the row names, and a row that names none has not been run.
+models (V1 to V8). Figures below come from a run of one bench with ``signoff sim``
+on the commit that the row names, and a row that names none has not been run. The
+clean-clone run of ``make test`` on commit 7bfa3a9 then met every row at every
+corner but comparator_kick, which a bench change of that commit had broken and which
+was put back (doc/failures.md); the README gives its figures.
 
 .. list-table::
    :header-rows: 1

@@ -24,8 +24,9 @@ Horvan sampling path on 32 coherent samples of a near-Nyquist sine
 .func code_bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
 
 * Frames 32 to 35 add the stress cases that the sine leaves out: full scale either way
-* from the opposite code's plates, and EN falling mid-sample (frames 34 and 35, settled
-* and just as BOOT rises).
+* from the opposite code's plates, and EN falling mid-sample (frame 34 once settled, and
+* frames 35 to 39 across the boost, with VINP at 0.9 V over VREFN plates and VINN at
+* 0.3 V over VREFP plates).
 * ngspice calls no .func from another, so the ideal code is written out here.
 .func previous_code(n) {n < 31.5 ? min(1023, max(0, floor((amplitude*sin(2*pi*15*(n - 1)/32) + 0.6)/1.2*1024)))
 + : (n > 32.5 && n < 33.5 ? 1023 : 0)}
@@ -39,7 +40,7 @@ rdvdd dvdd_src DVDD 1
 xrefs VREFP VREFN VCM bench_refs
 
 * frame count, a ramp of one a frame from the first frame on
-vcount count 0 pwl(0 -1 {first} 0 {first + 40*frame} 40)
+vcount count 0 pwl(0 -1 {first} 0 {first + 45*frame} 45)
 rcount count 0 1k
 
 * windows, repeated each frame
@@ -56,10 +57,25 @@ rsmpw smpwin 0 1k
 rtopw topwin 0 1k
 rcmvw cmvwin 0 1k
 
-* EN, low from 40 ns into frame 34's window to frame 35, and from 6 ns into frame 35's
-venable enable 0 pwl(0 1 {first + 34*frame + window + 40n} 1 {first + 34*frame + window + 40.5n} 0
-+ {first + 35*frame} 0 {first + 35*frame + 0.5n} 1 {first + 35*frame + window + 6n} 1
-+ {first + 35*frame + window + 6.5n} 0)
+* EN, high 10 ns after the supplies and low from 40 ns into frame 34's window to frame 35
+venable enbase 0 pwl(0 0 230n 0 230.5n 1 {first + 34*frame + window + 40n} 1 {first + 34*frame + window + 40.5n} 0
++ {first + 35*frame} 0 {first + 35*frame + 0.5n} 1)
+renbase enbase 0 1k
+
+* EN fall across the boost
+* The boost starts with the P side's START, whose delay after SMP differs about two-fold
+* over the corners, so the sweep counts from there. The node below ramps at 1 V/ns while
+* START is high in frames 35 to 39, holds once EN has fallen, and is cleared 2 ns before
+* each frame ends. EN falls as it passes the frame's delay. At slow, frame 35 cuts START
+* before EN rises, and frames 36 to 39 leave EN high for 0.3, 0.6, 1.0 and 1.9 ns.
+.func sweep_delay(n) {n < 34.5 ? 1e3 : (n < 35.5 ? 0.1 : (n < 36.5 ? 0.4 : (n < 37.5 ? 0.7
++ : (n < 38.5 ? 1.1 : 2))))}
+vclear clear 0 pwl(0 0 {frame - 3n} 0 {frame - 2.5n} 1 {frame - 1.5n} 1 {frame - 1n} 0 {frame} 0) r=0 td={first}
+rclear clear 0 1k
+bsince 0 since i = 1e-3*(floor(v(count)) > 34.5)*0.5*(1 + tanh((v(xsample.xbsp.start) - 0.5*v(avdd))/0.02))
++ - 1e-2*v(clear)*v(since)
+csince since 0 1p
+benable enable 0 v = v(enbase)*0.5*(1 - tanh((v(since) - sweep_delay(floor(v(count))))/0.05))
 renable enable 0 1k
 
 * differential input through 1 kohm
@@ -115,10 +131,10 @@ set num_threads=1
 save xp xn avdd vinp vinn bootp bootn smpb smp
 + bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 btp bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 btn
 + xsample.xbsp.ctop xsample.xbsp.cbot xsample.xbsp.gate xsample.xbsp.casc xsample.xbsp.late
-+ xsample.xbsp.start xsample.xbsp.en xsample.xbsp.hold
++ xsample.xbsp.start xsample.xbsp.en xsample.xbsp.hold xsample.xbsp.enlate
 + xsample.xbsn.ctop xsample.xbsn.cbot xsample.xbsn.gate xsample.xbsn.casc xsample.xbsn.late
-+ xsample.xbsn.start xsample.xbsn.en xsample.xbsn.hold
-let stop = first + 36*frame
++ xsample.xbsn.start xsample.xbsn.en xsample.xbsn.hold xsample.xbsn.enlate
+let stop = first + 40*frame
 tran 0.2n $&stop 0 2n
 
 * A stopped run leaves the measures below at stale values, so it prints nothing.
@@ -171,6 +187,14 @@ else
     let across = max(across, vecmax(abs(v({$s}.en) - v(avdd))))
     let across = max(across, vecmax(abs(v({$s}.hold) - v({$s}.en))))
     let across = max(across, vecmax(abs(v({$s}.hold) - v(avdd))))
+  end
+
+* ENLATE's gates: the pull-down, the cascode's holder and HOLD's delay
+  foreach side p n
+    set s = xsample.xbs$side
+    let across = max(across, vecmax(abs(v({$s}.enlate))))
+    let across = max(across, vecmax(abs(v({$s}.enlate) - v(avdd))))
+    let across = max(across, vecmax(abs(v({$s}.casc) - v({$s}.enlate))))
   end
 
 * input gates

@@ -80,6 +80,9 @@ XNB1 en starta AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 
 XPC1 enlate en AVDD AVDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u
 XNC1 enlate en nc AVSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u
 XNC2 nc en AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u
+* A little MIM on ENLATE holds it within the rails. Without it, EN's rising edge kicked
+* the node 0.12 V above AVDD at slow through the weak inverter's gates.
+XCL enlate AVSS cap_cmim w=1.6u l=1.6u
 XPD1 pd enlate AVDD AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
 XPD2 endelay enlate pd AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
 XND1 endelay enlate AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
@@ -112,10 +115,14 @@ XNGS gate en cbot AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 
 XNGB gate BOOT cbot AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
 
 * BOOT to AVSS while holding
-* The cascode on AVDD keeps the pull-down's drain within AVDD of BOOT once settled. Its
-* source can only stay near AVDD less a threshold, about 0.3 V at slow, so the pull-down
-* waits on ENLATE until BOOT has fallen by VIN with the bottom plate, through the PMOS
-* from the top plate.
+* The cascode on AVDD keeps the pull-down's drain within AVDD of BOOT. Left to itself its
+* source only reaches AVDD less a threshold, about 0.5 V at slow, and BOOT at VIN + AVDD
+* then put AVDD + 0.1 V across it, so a PMOS holds the source at AVDD while boosting.
+* The PMOS and the pull-down share ENLATE, because a source left floating between them
+* was lifted 0.15 V above AVDD as sampling ended. The pull-down waits on ENLATE until
+* BOOT has fallen by VIN with the bottom plate, through the PMOS from the top plate.
 XNBC BOOT AVDD casc AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 XNBD casc enlate AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+* small, since it only carries the cascode's leakage
+XPBC casc enlate AVDD AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
 .ends bootstrap

@@ -177,3 +177,15 @@ The first power-down case with the clock stopped raised TEST 30 ns after reset, 
 ## The held comparator found no operating point at slow
 
 The model's comparator block held its latch in evaluation through 1 S pulls, each driven from a copy of its node through 1 Gohm into 1 mF. In CI one mismatch sample at slow found no DC operating point for the offset sweep, and the bench printed no offset. The solver saw a 1 nS branch beside each 1 S pull. The lag is now 1 ohm into 1e6 F, the same 1e6 s, and the sample converges at once (offset -1.92 mV). On another sample the offset, window and noise moved by under 0.3 %.
+
+## The bootstrap's cascode was overstressed when EN fell during the boost
+
+With the track bench's EN fall swept across the boost, the cascode's source sat 0.48 V below AVDD at slow while BOOT rose to 1.80 V with VINP at 0.9 V, and the cascode saw AVDD + 0.098 V. A source node floating at AVDD less a threshold leaves no margin. A 0.3 um PMOS from AVDD now holds the source at AVDD while boosting, and the cascode's drain to source stays under AVDD - 0.29 V in the same frames.
+
+## The cascode's source was lifted above AVDD as sampling ended
+
+The first holding PMOS was gated by HOLD, so that it would turn off before the pull-down. Between the two the source floated, and HOLD's rising edge coupled it 0.15 V above AVDD through the PMOS's gate overlap, which put AVDD + 0.15 V across the pull-down at slow and AVDD + 0.14 V at tt. The PMOS now shares ENLATE with the pull-down, so the source is always driven.
+
+## ENLATE was kicked beyond the rails
+
+Once the track bench's device list took in ENLATE's gates (the pull-down, the cascode's holding PMOS and HOLD's delay), it read AVDD + 0.117 V at slow and AVDD + 0.106 V at tt from ENLATE to AVSS, at the first boost after power-up. EN's rising edge coupled the node above AVDD through the gates of its weak inverter, and EN's falling edge pulled it 0.1 V below AVSS at tt. The same kick had reached the pull-down's gate before, unmeasured. A 1.6 um MIM capacitor on ENLATE, as on START, brings the kick down to 0.06 V at slow.

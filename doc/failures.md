@@ -189,3 +189,7 @@ The first holding PMOS was gated by HOLD, so that it would turn off before the p
 ## ENLATE was kicked beyond the rails
 
 Once the track bench's device list took in ENLATE's gates (the pull-down, the cascode's holding PMOS and HOLD's delay), it read AVDD + 0.117 V at slow and AVDD + 0.106 V at tt from ENLATE to AVSS, at the first boost after power-up. EN's rising edge coupled the node above AVDD through the gates of its weak inverter, and EN's falling edge pulled it 0.1 V below AVSS at tt. The same kick had reached the pull-down's gate before, unmeasured. A 1.6 um MIM capacitor on ENLATE, as on START, brings the kick down to 0.06 V at slow.
+
+## Timestep too small on the delay node with a 2 kohm source
+
+Two copies of the track deck with a 2 kohm source stopped with a timestep of 2.5e-21 s on the P side's delay node, about 5 ns after SMP rose: at 2.58 us with the circuit before the cascode's holding PMOS (the source shorted by a switch after the sampling instant), and at 2.37 us with it. The step collapses where START starts to switch, as in the active bench above, and the bench's own 1 kohm source runs through at every corner. It is not fixed.

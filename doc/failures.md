@@ -181,3 +181,19 @@ The model's comparator block held its latch in evaluation through 1 S pulls, eac
 ## The active bench stopped in a comparator decision
 
 The active bench stopped at 3.004 us at tt with a timestep of 1.25e-21 s. Saved waveforms show the comparator regenerating on the array pair 3 to 4 ns after the clock edge, with OP and ON falling together, in steps of about 0.2 ns that grew until the step through the output's crossing collapsed. The active bench, unlike conv and dc8, had no short steps through its decisions. It now has the same bench_decision_steps source and runs through at tt (6.23 uA, 5.7 CPU-minutes). The leakage bench takes the same source in place of a step limit of 0.1 ns over the whole run, with the same droop within 0.001 LSB at fast in half the time. The kick bench did the same with a 0.5 ns limit: it read the same at tt, but at slow its search lost the trip point and at fast it read -0.276 mV where the 0.05 ns limit reads 0.028 mV, so the kick bench keeps its 0.05 ns limit.
+
+## The bootstrap's cascode was overstressed when EN fell during the boost
+
+With the track bench's EN fall swept across the boost, the cascode's source sat 0.48 V below AVDD at slow while BOOT rose to 1.80 V with VINP at 0.9 V, and the cascode saw AVDD + 0.098 V. A source node floating at AVDD less a threshold leaves no margin. A 0.3 um PMOS from AVDD now holds the source at AVDD while boosting, and the cascode's drain to source stays under AVDD - 0.29 V in the same frames.
+
+## The cascode's source was lifted above AVDD as sampling ended
+
+The first holding PMOS was gated by HOLD, so that it would turn off before the pull-down. Between the two the source floated, and HOLD's rising edge coupled it 0.15 V above AVDD through the PMOS's gate overlap, which put AVDD + 0.15 V across the pull-down at slow and AVDD + 0.14 V at tt. The PMOS now shares ENLATE with the pull-down, so the source is always driven.
+
+## ENLATE was kicked beyond the rails
+
+Once the track bench's device list took in ENLATE's gates (the pull-down, the cascode's holding PMOS and HOLD's delay), it read AVDD + 0.117 V at slow and AVDD + 0.106 V at tt from ENLATE to AVSS, at the first boost after power-up. EN's rising edge coupled the node above AVDD through the gates of its weak inverter, and EN's falling edge pulled it 0.1 V below AVSS at tt. The same kick had reached the pull-down's gate before, unmeasured. A 1.6 um MIM capacitor on ENLATE, as on START, brings the kick down to 0.06 V at slow.
+
+## Timestep too small on the delay node with a 2 kohm source
+
+Two copies of the track deck with a 2 kohm source stopped with a timestep of 2.5e-21 s on the P side's delay node, about 5 ns after SMP rose: at 2.58 us with the circuit before the cascode's holding PMOS (the source shorted by a switch after the sampling instant), and at 2.37 us with it. The step collapses where START starts to switch, as in the active bench above, and the bench's own 1 kohm source runs through at every corner. It is not fixed.

@@ -422,9 +422,11 @@ was put back (doc/failures.md); the README gives its figures.
      - The bootstrap's cascode sees AVDD + 0.175 V at slow when EN falls in the
        middle of the boost (VIN 0.9 V), a case the track bench does not reach.
      - medium
-     - Open. Hold the cascode's source at AVDD while boosting, and sweep the EN
-       fall across the boost instant in the track bench.
-     - Not yet covered.
+     - A small PMOS on ENLATE holds the cascode's source at AVDD while boosting,
+       and a MIM capacitor keeps ENLATE within the rails. The track bench sweeps
+       the EN fall from 0.1 to 2.0 ns after the boost starts, VIN at 0.9 and 0.3 V.
+     - device_voltage: 0.077, 0.083 and 0.079 V at tt, slow and fast (commit
+       79fa8f2, single-bench runs).
    * - V2
      - The comparator kick row failed at every corner with an earlier two-pair
        comparator on the new front end.
@@ -436,9 +438,15 @@ was put back (doc/failures.md); the README gives its figures.
      - Turning the bootstrap off pulls the input pin and every plate toward
        AVSS for about 1 ns; with a 2 kohm source the sample moves 1.3 LSB.
      - medium
-     - Open. The input gates must turn off before the boost capacitor's bottom
-       plate is grounded, with BOOT brought down alongside it.
-     - Not yet covered; the benches' 1 kohm source is not affected.
+     - No change. The pin is pulled for about 1 ns, but TOP has opened 42 ns
+       before, so the sampled charge does not move: with a 2 kohm source, making
+       the source stiff from 5 ns after the sampling instant moves the sample by
+       0.006 LSB. The 1.32 LSB between 1 and 2 kohm is a fixed tracking delay of
+       about 0.9 ns, which costs no SNDR. Removing the pull needs another
+       boost topology, since the PMOS from the boost capacitor cannot turn off
+       with its gate at AVDD and the top plate at VIN + AVDD.
+     - Track deck copies at tt with a 2 kohm source, outside CI (commit
+       79fa8f2). The pin glitch itself stays open.
    * - V4
      - The array pair's gates leak 0.25 to 2.1 nA into X at fast, 85 C, above
        the plan's 20 pA.
@@ -453,8 +461,8 @@ was put back (doc/failures.md); the README gives its figures.
    * - V6
      - The track bench's power-up case holds EN high from the start.
      - low
-     - Open.
-     - Not yet covered.
+     - EN is low while the supplies ramp and rises at 230 ns.
+     - device_voltage at every corner (commit 79fa8f2).
    * - V7
      - A TEST pulse while CLK is stopped is lost.
      - low

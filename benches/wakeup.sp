@@ -9,6 +9,7 @@ Horvan enable to the first correct code
 xdut vinp vinn vrefp vrefn vcm clk rst_n en test tsel3 tsel2 tsel1 tsel0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid tidx3 tidx2 tidx1 tidx0 tdone
 + avdd dvdd horvan_adc
+xsteps bench_decision_steps
 * the logic's outputs follow its inputs by 1.5 ns and no transient step is longer than
 * 1 ns, so d_cosim never cuts an analog step back to an output time (such cuts collapsed
 * the step); 1.2 ns, with 0.2 ns for Icarus keeping time in 100 ps steps, still let the

@@ -140,7 +140,7 @@ The table gives the wall time of each deck bench's runs in the run of commit 7bf
 | array | 3 | 0.2 |
 | all | | 256.5 |
 
-A conversion at 5 ns output steps gives the same codes as at 1 ns at every corner (dc8), so the benches print at 5 ns. Every converter bench limits its transient step to 1 ns, below the logic's 1.5 ns output delay, and conv, dc8, active and the MSB test add breakpoints each 0.15 ns through the comparator's regeneration after the clock edges that bring a decision (benches/sources.inc, doc/failures.md). The MSB test with two clocks between its steps is `make mct-tran-gap2`, outside CI.
+A conversion at 5 ns output steps gives the same codes as at 1 ns at every corner (dc8), so the benches print at 5 ns. Every converter bench limits its transient step to 1 ns, below the logic's 1.5 ns output delay, and conv, dc8, active, wakeup and the MSB test add breakpoints each 0.15 ns through the comparator's regeneration after the clock edges that bring a decision (benches/sources.inc, doc/failures.md). The MSB test with two clocks between its steps is `make mct-tran-gap2`, outside CI.
 
 ## Open items
 

@@ -197,3 +197,7 @@ Once the track bench's device list took in ENLATE's gates (the pull-down, the ca
 ## Timestep too small on the delay node with a 2 kohm source
 
 Two copies of the track deck with a 2 kohm source stopped with a timestep of 2.5e-21 s on the P side's delay node, about 5 ns after SMP rose: at 2.58 us with the circuit before the cascode's holding PMOS (the source shorted by a switch after the sampling instant), and at 2.37 us with it. The step collapses where START starts to switch, as in the active bench above, and the bench's own 1 kohm source runs through at every corner. It is not fixed.
+
+## The wakeup bench stopped in a comparator decision at fast
+
+In the clean-clone run after the active bench's fix, the wakeup bench stopped at fast at 1.587 us with a timestep of 1.25e-21 s, 3.5 ns after a rising clock edge, where the first conversion's comparator regenerates. It had no short steps through its decisions either. It now has the bench_decision_steps source, as conv, dc8, active and the MSB test do.

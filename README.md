@@ -113,7 +113,7 @@ The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Ver
 
 ## Run time
 
-This revision is over budget. The run of `.ci/run` on commit 7bfa3a9 took 252 CPU-minutes (user time) and 59 minutes on 8 cores, against the 180 CPU-minutes that CI allows. Other simulations shared the machine during that run, so the figure is an upper bound, but single runs on a quiet core add up to about 200 all the same. The converter benches evaluate about a third more transistors than before the bootstrapped front end (the 20 switches with their input and VCM gates, and the two bootstrap circuits), and at the bottom of the supply range the comparator needs decision steps to 8.6 ns.
+This revision is over budget. The run of `.ci/run` on commit d99dbc7 took 231 CPU-minutes (user time) and 44 minutes on 8 cores, against the 180 CPU-minutes that CI allows; three short wakeup runs shared the machine for a few minutes of it. The run of commit 7bfa3a9, with many more runs beside it, took 252 CPU-minutes and 59 minutes. The converter benches evaluate about a third more transistors than before the bootstrapped front end (the 20 switches with their input and VCM gates, and the two bootstrap circuits), and at the bottom of the supply range the comparator needs decision steps to 8.6 ns.
 
 Single runs on an otherwise idle core, each a single-threaded ngspice process: conv 1.1 CPU-minutes a run, dc8 about 7 a run (eight runs), mct_tran about 11 a run, and the same again for the transistor run inside the agreement bench and for the agreement that the CsR fault repeats, active 5.7, comparator_kick about 4.8 a corner, comparator_leakage 2.2 and track about 4 a corner. The model bench's block runs and model runs take about 5 CPU-minutes a corner, less about 2 since its comparator seeds run the offset alone.
 

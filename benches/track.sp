@@ -23,7 +23,7 @@ Horvan sampling path on 32 coherent samples of a near-Nyquist sine
 .param amplitude={0.6*pow(10, -0.5/20)} frequency=468.75k
 .func code_bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
 
-* Frames 32 to 35 add the stress cases that the sine leaves out: full scale either way
+* Frames 32 to 39 add the stress cases that the sine leaves out: full scale either way
 * from the opposite code's plates, and EN falling mid-sample (frame 34 once settled, and
 * frames 35 to 39 across the boost, with VINP at 0.9 V over VREFN plates and VINN at
 * 0.3 V over VREFP plates).

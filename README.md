@@ -119,26 +119,26 @@ Single runs on an otherwise idle core, each a single-threaded ngspice process: c
 
 Ways out that were tried and dropped: a 5 ns step limit with breakpoints around every clock edge gave the MSB test more points, not fewer; reltol 3e-4 saved about a fifth of conv's iterations but stopped dc8 at fast on a timestep too small; and 0.5 ns steps outside the decision lost the kick bench's trip point at slow.
 
-The table gives the wall time of each deck bench's runs in the run of commit 7bfa3a9, printed by `python3 scripts/bench_times.py build/signoff/horvan build/signoff/cdac_array` from the run folders. Far more processes than cores shared the machine in that run, so these minutes are an upper bound on each bench's CPU time and their sum exceeds the run's own user time. The command benches are not in the table: in the same run the model bench took about 6.5 minutes of wall time at each corner, the agreement bench 16.7 minutes at tt, the flow 4 minutes and the two logic benches under a minute. The three planted faults of the converter took 18.2 minutes of wall time, most of it one agreement run and five conv runs.
+The table gives the wall time of each deck bench's runs in the run of commit d99dbc7, printed by `python3 scripts/bench_times.py build/signoff/horvan build/signoff/cdac_array` from the run folders. More processes than cores shared the machine in that run, so these minutes are an upper bound on each bench's CPU time. The command benches are not in the table: in the same run the model bench took about 4 minutes of wall time at each corner, the agreement bench 13.1 minutes at tt, the flow 2.4 minutes and the two logic benches under a minute. The three planted faults of the converter took 15.1 minutes of wall time, most of it one agreement run and five conv runs. The wakeup runs in the table include the one at fast that stopped.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| active | 1 | 7.9 |
-| comparator | 3 | 10.4 |
-| comparator_kick | 3 | 15.5 |
-| comparator_leakage | 1 | 4.6 |
+| active | 1 | 6.7 |
+| comparator | 3 | 7.4 |
+| comparator_kick | 3 | 16.0 |
+| comparator_leakage | 1 | 2.3 |
 | comparator_offset | 10 | 0.1 |
-| conv | 13 | 16.4 |
-| dc8 | 8 | 98.0 |
-| mct_tran | 3 | 63.0 |
-| ota | 3 | 2.4 |
-| ota_offset | 10 | 0.2 |
-| ota_wakeup | 3 | 5.8 |
-| powerdown | 3 | 7.3 |
-| track | 3 | 20.4 |
-| wakeup | 3 | 4.3 |
+| conv | 13 | 17.1 |
+| dc8 | 8 | 65.4 |
+| mct_tran | 3 | 35.7 |
+| ota | 3 | 2.1 |
+| ota_offset | 10 | 0.1 |
+| ota_wakeup | 3 | 3.0 |
+| powerdown | 3 | 6.2 |
+| track | 3 | 15.9 |
+| wakeup | 3 | 3.4 |
 | array | 3 | 0.2 |
-| all | | 256.5 |
+| all | | 181.6 |
 
 A conversion at 5 ns output steps gives the same codes as at 1 ns at every corner (dc8), so the benches print at 5 ns. Every converter bench limits its transient step to 1 ns, below the logic's 1.5 ns output delay, and conv, dc8, active, wakeup and the MSB test add breakpoints each 0.15 ns through the comparator's regeneration after the clock edges that bring a decision (benches/sources.inc, doc/failures.md). The MSB test with two clocks between its steps is `make mct-tran-gap2`, outside CI.
 

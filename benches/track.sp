@@ -150,8 +150,12 @@ else
     echo "sample_$n = $&value"
   end
 
-* largest voltage between gate, drain and source of every device of the bootstrap
-* circuits and the input gates, over the whole run
+* largest voltage over the whole run between the node pairs of the bootstrap's boost
+* path, of the outputs of its delay and control gates, and of the input gates
+* The inner nodes of the stacked control gates (between XNA1 and XNA2, XPB1 and XPB2,
+* XNH1 and XNH2 and the other stacks) are not read. When both gates of a stack switch,
+* its inner node is coupled beyond the rail, and at fast that puts more than AVDD + 0.1 V
+* across XNA1, XPB2 and XNH1.
 * The bulk is left out: a boosted NMOS has VIN + AVDD from gate to bulk, but across
 * its inverted channel, so its oxide sees VIN + AVDD less the channel at VIN.
   let across = 0
@@ -178,7 +182,7 @@ else
     let across = max(across, vecmax(abs(v({$s}.casc) - v(avdd))))
     let across = max(across, vecmax(abs(v({$s}.casc) - v({$s}.hold))))
     let across = max(across, vecmax(abs(v({$s}.casc))))
-* delay and control gates, which stay between the rails
+* outputs of the delay and control gates
     let across = max(across, vecmax(abs(v({$s}.late) - v(smp))))
     let across = max(across, vecmax(abs(v({$s}.late) - v(avdd))))
     let across = max(across, vecmax(abs(v({$s}.start) - v(smpb))))

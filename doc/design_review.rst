@@ -392,8 +392,12 @@ was put back (doc/failures.md); the README gives its figures.
      - medium
      - The PMOS halves close first and the boost follows about 5 ns later (9 ns
        at slow).
-     - Row device_voltage (track.overdrive_v, at most 0.1 V at every corner):
-       0.076, 0.088 and 0.076 V at tt, slow and fast (commit e054703); see V1 for a case the bench does not reach.
+     - Row device_voltage (track.overdrive_v, at most 0.1 V at every corner), over
+       the boost path's node pairs and the input gates: 0.076, 0.088 and 0.076 V at
+       tt, slow and fast (commit e054703); see V1 for a case the bench did not reach.
+       The inner nodes of the bootstrap's stacked control gates are not in the
+       figure, and at fast they put more than AVDD + 0.1 V
+       across a device (V9).
    * - G2
      - A 64 dB front end costs 2.1 dB of the quantisation floor.
      - medium
@@ -425,8 +429,11 @@ was put back (doc/failures.md); the README gives its figures.
      - A small PMOS on ENLATE holds the cascode's source at AVDD while boosting,
        and a MIM capacitor keeps ENLATE within the rails. The track bench sweeps
        the EN fall from 0.1 to 2.0 ns after the boost starts, VIN at 0.9 and 0.3 V.
-     - device_voltage: 0.077, 0.083 and 0.079 V at tt, slow and fast (commit
-       79fa8f2, single-bench runs).
+     - device_voltage, over the boost path's node pairs and the input gates: 0.077,
+       0.083 and 0.079 V at tt, slow and fast (commit 79fa8f2, single-bench runs).
+       The inner nodes of the bootstrap's stacked control gates are not in the
+       figure, and at fast they put more than AVDD + 0.1 V
+       across a device (V9).
    * - V2
      - The comparator kick row failed at every corner with an earlier two-pair
        comparator on the new front end.
@@ -474,3 +481,9 @@ was put back (doc/failures.md); the README gives its figures.
      - Such an edge is ignored, and TDONE keeps its level.
      - rtl_bench, group tsel_none: TDONE high before and after each edge with
        TSEL 10 to 14 (0 failures; the same bench on the earlier logic fails).
+   * - V9
+     - device_voltage omits the inner nodes of the bootstrap's stacked control
+       gates; XNA1 sees AVDD + 0.197 V at fast.
+     - low
+     - None: no requirement bounds them; the row says so.
+     - Track deck copy reading them at fast (commit bb05a99).

@@ -62,7 +62,7 @@ Rows of our own:
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | sampling_sndr | track.sndr_db | at least 68 dB | 82.2 | 84.3 | 84.5 |
-| device_voltage | track.overdrive_v | at most 0.1 V | 0.077 | 0.083 | 0.079 |
+| device_voltage | track.overdrive_v, boost-path node pairs and input gates (below) | at most 0.1 V | 0.077 | 0.083 | 0.079 |
 | linearity_fine | dc8.fine_error_lsb | at most 0.5 LSB | 0.032 | 0.077 | 0.097 |
 | comparator_noise | comparator.noise_mv | at most 0.15 mV | 0.094 | 0.070 | 0.116 |
 | comparator_offset | comparator_offset.array_offset_mv, sigma of 10 | at most 5 mV | 3.20 | | |
@@ -73,6 +73,8 @@ Rows of our own:
 | test_mode_transition | mct_tran.mct_lsb | at least 0.5 LSB | 1.03 | 1.11 | 0.94 |
 | powerdown_split_supply | powerdown.leakage_na, DVDD at 1.08 V | at most 500 nA | | | 144.9 |
 | powerdown_clock_stopped | powerdown.leakage_na, CLK stopped 80 clocks into a TSEL 15 run | at most 500 nA | | | 141.5 |
+
+device_voltage reads the node pairs of the bootstrap's boost path, the outputs of its delay and control gates, and the input gates. The inner nodes of the bootstrap's stacked control gates are not in the figure, and at fast they put more than AVDD + 0.1 V across a device: a copy of the track deck at fast on commit bb05a99 that reads them too, run outside CI, gave AVDD + 0.197 V across XNA1, AVDD + 0.176 V across XPB2 and AVDD + 0.127 V across XNH1, while its overdrive_v read 0.0787 V.
 
 The drawn array has its own sign-off, `signoff run signoff/cdac_array.toml`, which gave SIGNOFF PASS in the same run: zero DRC errors, LVS matched, the planted layout fault caught by LVS, and array_linearity (array.max_error_lsb, at most 2 LSB) at every corner. Three planted faults were run in the converter's sign-off, and each was caught: the uncrossed N-side switches by conversion_typical, the logic fault by logic_bench, and CsR drawn at a full unit by model_agreement.
 

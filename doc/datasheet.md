@@ -4,6 +4,8 @@ Horvan is a 10-bit, 1 MS/s differential SAR ADC with Vcm-based switching, for IH
 
 Every figure here was run in ngspice 45 on the kit's models through `signoff sim` or `signoff run`, and the command is given with each table. The capacitor array is drawn (layout/cdac_array.py) and every converter bench simulates it as extracted by the sign-off's Magic extraction, with capacitance only. The other blocks are simulated from their schematics.
 
+This revision samples through a bootstrapped gate on every bottom plate and has a comparator with two input pairs. Its figures come from the run of `make test` on a clean clone of commit d99dbc7, whose results the README gives. A figure marked as one of the earlier revision comes from a run made before the bootstrapped front end and the two-pair comparator, on the commit named beside it, and no figure of this revision has been recorded in its place.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -14,7 +16,7 @@ Every figure here was run in ngspice 45 on the kit's models through `signoff sim
 | VINP, VINN | input | differential input, each 0.3 to 0.9 V, common mode 0.6 V |
 | VREFP, VREFN, VCM | input | 0.9, 0.3 and 0.6 V from the system |
 | CLK | input | 12 MHz |
-| RST_N | input | asynchronous reset, active low |
+| RST_N | input | asynchronous reset, active low. Hold RST_N or EN low until AVDD and DVDD are within range: the logic has no power-on reset, and a measurement that starts while the supplies ramp can leave the OTA's outputs at ground for that whole run |
 | EN | input | high converts continuously; low resets the sequencer and powers every analog block down at once, with or without CLK. A conversion cut by EN gives no VALID, and a measurement cut by EN runs again from its start |
 | TEST | input | a rising edge starts the measurements that TSEL selects; an edge while EN is low, any number of clocks before EN rises, is kept, and one edge during a run is queued behind it (a further one is dropped). CLK must run while TEST is high for the edge to be seen |
 | TSEL[3:0] | input | 15 runs all ten measurements in order, 0 to 9 runs that one alone, 10 to 14 start nothing and leave TDONE as it was |
@@ -74,15 +76,17 @@ Each side holds 16, 8, 4, 2 and 1 Cu on X (capacitors 8 to 4), 8, 4, 2 and 1 Cu 
 
 The bridge is not 16/15 Cu. The drawn A node carries 41 fF to ground and the substrate, 1.7 fF to the other side's A and 4.4 fF to X, which sits in parallel with the bridge, so the bridge was sized on the extracted netlist at 2.58 um square (10.4 fF). The schematic with this bridge and no wiring reads its LSB array about 9 % light, which is why the converter benches use the extracted array.
 
-The array bench (`signoff run signoff/cdac_array.toml`) steps each capacitor's bottom plates on the extracted array, loaded by the top-plate gates, the comparator's input mux and SX as in the converter, and turns the weights into transition levels with the same function as the reconstruction script.
+The array bench (`signoff run signoff/cdac_array.toml`) steps each capacitor's bottom plates on the extracted array, loaded by the sampler, the comparator's array pair and the integrator with SX open as in the converter, and turns the weights into transition levels with the same function as the reconstruction script.
 
-| Figure | tt | slow | fast |
+The figures of the table are of the earlier revision (run of commit d48b237), whose array bench loaded the top plates with the comparator's input mux. The run of d99dbc7 met array_linearity (at most 2 LSB) at every corner, and its figures are not recorded.
+
+| Figure (earlier revision) | tt | slow | fast |
 |---|---|---|---|
 | largest transition-level error after offset and gain (max_error_lsb, limit 2 LSB) | 0.068 | 0.119 | 0.108 |
 | major-carrier transitions of capacitors 0 to 3 (LSB) | 0.977 to 1.011 | 0.974 to 1.005 | 0.980 to 1.018 |
 | major-carrier transitions of capacitors 4 to 8 (LSB) | 1.001 to 1.040 | 1.080 to 1.116 | 0.910 to 0.952 |
 
-The spread of the MSB-array transitions over the corners follows the MIM capacitance corner against the fixed wiring on A. The test mode measures the MSB transition at 1.065 LSB at tt (`make mct-tran`), within 0.03 LSB of the array bench's 1.040 LSB.
+The spread of the MSB-array transitions over the corners follows the MIM capacitance corner against the fixed wiring on A. On this revision the test mode measures the MSB transition at 1.03, 1.11 and 0.94 LSB at tt, slow and fast (mct_tran, run of d99dbc7).
 
 ## OTA sizing
 
@@ -100,7 +104,7 @@ We sized it from the integrator equations of the reduced-code paper (Feitoza, Ba
 | CMFB phase margin, least of the three phases with the CMFB in CK1 and in CK2 | | 45 deg | 79.9 deg | 82.4 deg | 75.9 deg |
 | OTA and bias current in test mode | | | 24.8 uA | 14.4 uA | 46.1 uA |
 
-The figures come from `signoff sim signoff/horvan.toml ota --corner tt`, and likewise at slow and fast. The devices that set them are these, with their operating points at tt:
+The figures come from `signoff sim signoff/horvan.toml ota --corner tt`, and likewise at slow and fast. The DC gain and the two phase margins are those of the run of d99dbc7. The gain-bandwidth product, the crossover, the slope and the current are of the earlier revision (run of commit 3ef88c1); the OTA's circuit has not changed since, and that run read the same gain and phase margins. The devices that set them are these, with their operating points at tt on the earlier revision:
 
 | Device | Size | At tt |
 |---|---|---|
@@ -112,9 +116,9 @@ The figures come from `signoff sim signoff/horvan.toml ota --corner tt`, and lik
 | Miller capacitor Cc | cap_cmim, 14.4 um square | 313 fF |
 | nulling resistor Rz | rhigh, 0.5/7.5 um | 25 kohm (34 kohm at slow, 16 kohm at fast) |
 
-The step response is not slew-limited. In the first 20 ns of the step at slow the pair steers 55 % of its tail and XM5 still carries 0.7 uA, so the 20 to 80 % slope is the linear settling of the PH2 loop and follows its crossover. The second stage's own limit, its 5.1 uA into about 0.4 pF of Cc, Cf and comparator input, is 12 V/us at tt and 6 V/us at slow.
+The step response is not slew-limited. In the first 20 ns of the step at slow, on the earlier revision, the pair steers 55 % of its tail and XM5 still carries 0.7 uA, so the 20 to 80 % slope is the linear settling of the PH2 loop and follows its crossover. The second stage's own limit, its 5.1 uA into about 0.4 pF of Cc, Cf and comparator input, is 12 V/us at tt and 6 V/us at slow.
 
-The input pair sets the offset. Over the 10 fixed-seed samples of the ota_offset row at tt its standard deviation is 1.12 mV against the 1.5 mV limit, where the same seeds gave 1.59 mV with a 20 um2 pair. The pair's area costs phase in the beta = 1 loop, so with it we doubled the first stage's currents and made Cc 2.3 times larger. That keeps the gain-bandwidth product near its old value, and Rz places the zero where the IRST loop keeps 61 deg at fast. The fixed loads are mirrored from a 1.8 uA leg of 2 um2 so that their mismatch against the tail stays within what the CMFB's 40 % share can take up. Over the same samples the output common mode stays within 28 mV of VCM.
+The input pair sets the offset. Over the 10 fixed-seed samples of the ota_offset row at tt its standard deviation is 1.12 mV against the 1.5 mV limit (run of d99dbc7), where the same seeds gave 1.59 mV with a 20 um2 pair. The pair's area costs phase in the beta = 1 loop, so with it we doubled the first stage's currents and made Cc 2.3 times larger. That keeps the gain-bandwidth product near its old value, and Rz places the zero where the IRST loop keeps 61 deg at fast. The fixed loads are mirrored from a 1.8 uA leg of 2 um2 so that their mismatch against the tail stays within what the CMFB's 40 % share can take up. Over the same samples the output common mode stayed within 28 mV of VCM on the earlier revision.
 
 The gain needed care, because long NMOS devices in this kit have a low Early voltage (about 2.5 V at L = 2 um at tt). The reference and the second-stage sinks use 0.5 um devices and the input pair has cascodes. The tail, the load bias and the CMFB devices share L = 1 um, so their ratios, and with them the first stage's current balance, hold at every corner.
 
@@ -122,24 +126,19 @@ The gain needed care, because long NMOS devices in this kit have a low Early vol
 
 With EN low the logic holds every bottom plate and both top plates at VCM, keeps the comparator in reset and turns the OTA off with its summing nodes and outputs at VCM. Every gate on AVDD that stays powered has a stacked pair on its off side, and the logic and its buffers sit on DVDD, whose current is not part of the power-down limit.
 
-The table comes from one transient at the fast corner (ff, 1.32 V, 85 C) with EN low and the clock running, averaged over its last microsecond: `signoff sim signoff/horvan.toml powerdown --corner fast`. Each block's AVDD current is measured on its own supply pin of horvan_adc_core.
+The figures come from one transient at the fast corner (ff, 1.32 V, 85 C, bcs) with EN low, averaged over its last microsecond: the current into AVDD, VREFP, VREFN and VCM together (`signoff sim signoff/horvan.toml powerdown --corner fast`).
 
-| Pin or block | Current (nA) |
+| Case | Current (nA) |
 |---|---|
-| AVDD: sampler | 0.98 |
-| AVDD: bottom-plate switches (18) | 35.3 |
-| AVDD: comparator | 5.55 |
-| AVDD: integrator and OTA | 26.6 |
-| VREFP | 0.13 |
-| VREFN | 0.002 |
-| VCM | 1.32 |
-| total | 69.9 |
+| EN low, CLK running | 141.3 |
+| DVDD at 1.08 V and AVDD at 1.32 V, the widest split the supply ranges allow (`--at dvdd=1.08`) | 144.9 |
+| CLK stopped 80 clocks into a TSEL 15 run, with the OTA on and SX closed, then EN low with no clock (`--at stop_after=80`) | 141.5 |
 
-The limit is 500 nA. With DVDD at 1.08 V and AVDD at 1.32 V, the widest split the supply ranges allow, the total is 72.5 nA (`--at dvdd=1.08`). Both figures come from the run of `make test` on a clean clone of commit 3ef88c1.
+The limit is 500 nA. The three figures come from the run of `make test` on a clean clone of commit d99dbc7. The bench also prints the current of each pin and of each block; those figures are not recorded for this revision.
 
 ## Crossings and mismatch
 
-The sign-off corners pair process, supply, temperature and passives one way. We also ran the shortest bench of each block at the crossings that the specification's ranges allow, outside CI, with `make crossings` (configuration crossings/horvan_crossings.toml, extracted array). conv converts 0.31, 0.6 and 0.89 V once after enable and gives the largest code error of the three.
+The sign-off corners pair process, supply, temperature and passives one way. The shortest bench of each block was run at the crossings that the specification's ranges allow, outside CI, with `make crossings` (configuration crossings/horvan_crossings.toml, extracted array). The figures below are of the earlier revision, run on the circuits of commit 83b9751, before the kick neutralisation, the bootstrapped front end and the two-pair comparator; the crossings have not been run on this revision. conv converts 0.31, 0.6 and 0.89 V once after enable and gives the largest code error of the three.
 
 | Crossing | Process, supply, temperature, passives | conv, largest error (LSB) | comparator memory (mV) | OTA gain (dB) | OTA phase margin (deg) | CMFB phase margin (deg) | OTA start-up (us) |
 |---|---|---|---|---|---|---|---|
@@ -149,66 +148,65 @@ The sign-off corners pair process, supply, temperature and passives one way. We 
 | slow_bcs | ss, 1.08 V, -20 C, bcs | 0.5 | 0.00 | 74.2 | 53.1 | 73.2 | 0.92 |
 | fast_wcs | ff, 1.32 V, 85 C, wcs | 0.57 | 0.03 | 61.7 | 75.1 | 86.4 | 0.83 |
 
-Every row that these benches judge holds at every crossing. The power-down current at the fast, hot, low-supply crossing is 61.2 nA (`signoff sim crossings/horvan_crossings.toml powerdown --corner fast_hot_low`), against 500 nA.
+Every row that these benches judge held at every crossing on that revision.
 
-Mismatch was run on dc8 with five fixed-seed samples at slow and at fast (`make mismatch`, extracted array). The largest error after offset and gain are removed:
+On this revision the linearity_mismatch row reads 0.89 LSB at tt, the worst of five fixed-seed samples on dc8 (run of d99dbc7). `make mismatch` runs dc8 on five samples at slow and at fast; the table is of the earlier revision, run on the circuits of commit 83b9751. The largest error after offset and gain are removed:
 
 | Corner | Nominal | Five samples |
 |---|---|---|
 | slow | 0.46 | 0.39 to 0.49 |
 | fast | 0.31 | 0.31 to 0.46 |
 
-On the schematic array, before the array was drawn, the same run gave 0.39 to 0.89 LSB at slow and 0.39 to 1.11 LSB at fast (see the design review, D1). The comparator's offset over ten fixed-seed samples at tt has a standard deviation of 2.40 mV (`signoff sim signoff/horvan.toml comparator --corner tt --samples 10`, run on the comparator with its kick neutralisation); the comparator bench prints it as offset_mv with no row. Before the neutralisation the same seeds gave 2.53 mV; its devices sit last in the cell, so the other devices draw the same mismatch in both runs.
+On the schematic array, before the array was drawn, the same run gave 0.39 to 0.89 LSB at slow and 0.39 to 1.11 LSB at fast (see the design review, D1). The comparator's array pair has an offset of 3.20 mV standard deviation over ten fixed-seed samples at tt (row comparator_offset, `signoff sim signoff/horvan.toml comparator_offset --corner tt --samples 10`, run of d99dbc7).
 
 ## Real-number model
 
 The model (model/horvan_adc_model.sv) stands in for the analog part around the unchanged horvan_ctrl in Icarus, so that the logic's testbench, the ramp histogram of twenty mismatch instances and a spectrum can run in minutes. Each side of the array is solved from the charges on X and A with one capacitance for every unit, the bridge and the wiring that the extraction finds. The comparator decides on CMPCK with its offset and, when noise is on, its input-referred noise, and the test-mode integrator carries the OTA's finite gain, its offset and its settling in the PH2 window. model/README.md describes the equations and every parameter.
 
-The model bench (`signoff sim signoff/horvan.toml model --corner CORNER`) makes the block runs below at its corner, writes their results to model.params in its run folder and prints each with the run that gave it. The capacitances come from the extracted array and the kit's MIM at the corner, the OTA's gain and bandwidth from an AC run of the OTA in its PH2 loop, the offsets from ten fixed-seed runs each, and the noise from .noise. ngspice has no periodic noise analysis, so the comparator noise is an estimate: the input-referred density of its first stage held in evaluation, integrated over the 1/(2 x 2 ns) bandwidth of its 2 ns integration. The nominal comparator's trip point, a few tens of nV, enters as the nominal part's offset, because the first test-mode decision reads an integrator that sits at exactly zero.
+The model bench (`signoff sim signoff/horvan.toml model --corner CORNER`) makes the block runs below at its corner, writes their results to model.params in its run folder and prints each with the run that gave it. The capacitances come from the extracted array and the kit's MIM at the corner, the OTA's gain and bandwidth from an AC run of the OTA in its PH2 loop, the offsets from ten fixed-seed runs each, and the noise from .noise. ngspice has no periodic noise analysis, so the comparator noise is an estimate: the input-referred density of its first stage held in evaluation, weighted by the window in which a decision weighs its input, the same estimate that the comparator bench makes for the comparator_noise row. The nominal comparator's trip point enters as the nominal part's offset, because the first test-mode decision reads an integrator that sits at exactly zero.
 
-| Parameter | tt | slow | fast | Block run |
-|---|---|---|---|---|
-| unit capacitor | 10.56 fF | 11.57 fF | 9.54 fF | caps.sp, the kit's MIM at the corner |
-| unit mismatch | 0.39 % | 0.39 % | 0.39 % | caps_mismatch.sp, 200 units |
-| bridge with its wiring from A to X | 14.80 fF | 15.80 fF | 13.81 fF | extracted array |
-| X to ground, with the blocks' loads | 122.3 fF | 121.8 fF | 122.0 fF | extracted array and loads.sp |
-| A to ground, with the blocks' loads | 47.6 fF | 47.7 fF | 47.5 fF | extracted array and loads.sp |
-| OTA DC gain | 4384 | 6077 | 2490 | ota_ac.sp |
-| OTA gain-bandwidth product | 33.4 MHz | 25.4 MHz | 46.3 MHz | ota_ac.sp |
-| OTA offset, sigma | 1.12 mV | 1.11 mV | 1.11 mV | the ota_offset deck, seeds 1 to 10 |
-| comparator offset, sigma (first stage) | 2.24 mV | 2.20 mV | 2.55 mV | comparator_hold.sp, seeds 1 to 10 |
-| nominal comparator offset | 16 nV | 47 nV | -47 nV | comparator_trip.sp |
-| comparator noise, estimate | 0.21 mV | 0.43 mV | 0.16 mV | comparator_hold.sp, .noise |
-| sampling noise, differential | 0.16 mV | 0.17 mV | 0.18 mV | sampling_noise.sp, .noise |
+The last column names the run. A figure of the earlier revision comes from the model bench's model.params in each corner's run folder of the run of commit 3ef88c1. The kit's MIM and the OTA have not changed since; the loads on X and A, the comparator and the sampling path have.
 
-The figures come from the model bench in the run of `make test` on a clean clone of commit 3ef88c1 (model.params in each corner's run folder). The comparator noise at slow is twice that at tt with nearly the same transconductance of the pair, and the device that adds it has not been traced, so it is the least certain estimate.
+| Parameter | tt | slow | fast | Block run | Run |
+|---|---|---|---|---|---|
+| unit capacitor | 10.56 fF | 11.57 fF | 9.54 fF | caps.sp, the kit's MIM at the corner | 3ef88c1, earlier revision |
+| unit mismatch | 0.39 % | 0.39 % | 0.39 % | caps_mismatch.sp, 200 units | 3ef88c1, earlier revision |
+| bridge with its wiring from A to X | 14.80 fF | 15.80 fF | 13.81 fF | extracted array | 3ef88c1, earlier revision |
+| X to ground, with the blocks' loads | 122.3 fF | 121.8 fF | 122.0 fF | extracted array and loads.sp | 3ef88c1, earlier revision |
+| A to ground, with the blocks' loads | 47.6 fF | 47.7 fF | 47.5 fF | extracted array and loads.sp | 3ef88c1, earlier revision |
+| OTA DC gain | 4384 | 6077 | 2490 | ota_ac.sp | 3ef88c1, earlier revision |
+| OTA gain-bandwidth product | 33.4 MHz | 25.4 MHz | 46.3 MHz | ota_ac.sp | 3ef88c1, earlier revision |
+| OTA offset, sigma | 1.12 mV | 1.11 mV | 1.11 mV | the ota_offset deck, seeds 1 to 10 | 3ef88c1, earlier revision; at tt also d99dbc7 (row ota_offset) |
+| comparator offset, sigma (first stage) | 2.24 mV | 2.20 mV | 2.55 mV | comparator_hold.sp, seeds 1 to 10 | 3ef88c1, earlier revision |
+| nominal comparator offset | 16 nV | 47 nV | -47 nV | comparator_trip.sp | 3ef88c1, earlier revision |
+| comparator noise, estimate | 0.094 mV | 0.070 mV | 0.116 mV | the comparator bench, .noise (row comparator_noise) | d99dbc7 |
+| sampling noise, differential | 0.16 mV | 0.17 mV | 0.18 mV | sampling_noise.sp, .noise | 3ef88c1, earlier revision |
 
-The bench then runs twenty mismatch instances, each with its own draw of every unit, the bridge, the OTA offset and the comparator offset. Each converts a ramp of 16 samples a code and runs the ten test measurements, and scripts/inl.py turns the counts into INL, which is compared with the histogram's INL under the same endpoint definition. The nominal part with noise converts a coherent sine of 127 cycles in 4096 samples at 0.5 dB below full scale.
+The model bench also takes the plates' tracking time constant at 0.3, 0.6 and 0.9 V from tracking.sp (What the source sees above), a parameter that the earlier revision did not have.
+
+The bench then runs twenty mismatch instances, each with its own draw of every unit, the bridge, the OTA offset and the comparator offset. Each converts a ramp of 16 samples a code and runs the ten test measurements, and scripts/inl.py turns the counts into INL, which is compared with the histogram's INL under the same endpoint definition. With noise on, the nominal part converts a coherent sine of 127 cycles in 4096 samples (31 kHz), and every instance one of 1913 cycles (467 kHz), each 0.5 dB below full scale. The sndr row takes the median of the twenty near Nyquist.
 
 | Figure (model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| inl_rms_error_lsb, worst of 20 instances | 0.049 | 0.048 | 0.048 | at most 0.3 LSB |
-| inl_max_error_lsb (stretch) | 0.160 | 0.132 | 0.146 | at most 0.6 LSB |
-| sndr_db (stretch, tt) | 58.6 | 55.6 | 58.9 | at least 58 dB |
+| inl_rms_error_lsb, worst of 20 instances | 0.048 | 0.044 | 0.049 | at most 0.3 LSB |
+| inl_max_error_lsb (stretch) | 0.146 | 0.137 | 0.139 | at most 0.6 LSB |
+| sndr_db, median of 20 instances near Nyquist (stretch, judged at tt) | 59.2 | | | at least 58 dB |
 
-doc/model_linearity.png shows the DNL and INL of the worst instance at tt from its histogram and from its ten counts, and doc/model_spectrum.png the spectrum of the sine (both made by `make datasheet` from the same run).
+The figures come from the run of d99dbc7. doc/model_linearity.png shows the DNL and INL of the worst instance at tt from its histogram and from its ten counts, and doc/model_spectrum.png the spectrum of the nominal part's sine; both are of the earlier revision, made by `make datasheet` from the run of commit 3ef88c1.
 
 ## Model against transistors
 
 The agreement bench runs the MSB test (TSEL 8) for 16 cycles on the transistors with the extracted array and on the model with the parameters of its own block runs, at tt, and compares the differential integrator output just before each decision. The row takes the largest difference over cycles 2 to 16, so that an array cut off from the integrator cannot agree by accident.
 
-| Cycle | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 16 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| transistors (mV) | 43.31 | 10.19 | -22.96 | 20.34 | -12.81 | 30.50 | -2.64 | 40.67 | 7.54 | 38.03 |
-| model (mV) | 43.13 | 10.06 | -22.97 | 20.19 | -12.85 | 30.30 | -2.76 | 40.37 | 7.31 | 37.64 |
+On this revision the largest difference over cycles 2 to 16 is 7.05 mV, against the 10 mV limit (run of d99dbc7). The model gains about 0.45 mV a cycle on the transistors whichever way the cycle steps, so each cycle of the transistors carries a charge that the model leaves out, about 0.1 LSB of the MSB test's transition over 16 cycles. Its cause has not been traced. The same run with CsR drawn at a full unit (the planted fault, run by the same sign-off) failed the row. Cycle 1 reads an integrator at exactly zero, a tie that the model breaks with the nominal comparator's trip point.
 
-The values come from the run of `make test` on a clean clone of commit 3ef88c1, and doc/agreement.png plots all 17 cycles. The largest difference over cycles 2 to 16 is 0.38 mV, in cycle 16, against the 10 mV limit, and in every cycle the model's integrator sits 0.01 to 0.38 mV below the transistors'. Cycle 1 reads an integrator at exactly zero, a tie that both break the same way, the model with the nominal comparator's trip point. The same run with CsR drawn at a full unit (the planted fault, run by the same sign-off) reads 76.6 mV, so the row fails with it.
+doc/agreement.png plots the 17 cycles of the earlier revision (run of commit 3ef88c1), on which the largest difference was 0.38 mV; the cycles of the run of d99dbc7 are not recorded.
 
 The transistor side resolves each latch decision in steps under 0.08 ns. Without them, at reltol 1e-3, a 0.23 ns step in the regeneration once turned the eighth decision, on -2.62 mV, over, and the two parted by two CsR steps (doc/failures.md).
 
 ## Logic
 
-The logic's testbench (rtl/tb/horvan_bench.sv, bench rtl_bench) runs horvan_ctrl around the ideal model in Icarus and counts failed checks. It converts every code at mid-code and inputs 0.05 LSB from the code edges, checks VALID once a conversion and TIDX 15 on every code, runs TSEL 15 (ten counts, TIDX 0 to 9 in order, TDONE after the tenth) and each single measurement, checks the counts of the nominal model (144 and 128) and saturation at 255 with an OTA offset pushed out of range, drops EN and asserts RST_N in a conversion and in a measurement, holds TEST high through reset, raises TEST one clock before EN and with it, and moves EN across 18 phases of the clock. The worst latency from EN to the first code is 14.5 clocks (1.208 us), with EN just after a rising clock edge. The reset test (rtl/tb/horvan_reset.sv, bench rtl_reset) drives reset with every input unknown and then known, and counts the output bits that are unknown afterwards.
+The logic's testbench (rtl/tb/horvan_bench.sv, bench rtl_bench) runs horvan_ctrl around the ideal model in Icarus and counts failed checks. It converts every code at mid-code and inputs 0.05 LSB from the code edges, checks VALID once a conversion and TIDX 15 on every code, runs TSEL 15 (ten counts, TIDX 0 to 9 in order, TDONE after the tenth) and each single measurement, checks the counts of the nominal model (144 and 128) and saturation at 255 with an OTA offset pushed out of range, drops EN and asserts RST_N in a conversion and in a measurement, holds TEST high through reset, raises TEST one clock before EN and with it, and moves EN across 18 phases of the clock. It checks that the first code comes 13 to 15 clocks after EN. On the transistors the wakeup row reads 1.21 us (14.5 clocks) at every corner, with EN just after a rising clock edge (copies of the wakeup decks of the run of d99dbc7 with the decision steps of commit 2f06a6e). The reset test (rtl/tb/horvan_reset.sv, bench rtl_reset) drives reset with every input unknown and then known, and counts the output bits that are unknown afterwards.
 
 The logic goes through the kit's stock OpenROAD flow (`make flow`, bench flow) with one SDC for the 12 MHz clock and both of its edges, the slow and fast Liberty corners and a 5 % derate.
 
@@ -217,10 +215,10 @@ The logic goes through the kit's stock OpenROAD flow (`make flow`, bench flow) w
 | rtl_bench failed checks | 0 | 0 |
 | rtl_reset unknown output bits | 0 | 0 |
 | route violations | 0 | 0 |
-| worst setup slack, slow and fast | 3.72 ns | at least 0 |
-| worst hold slack, slow and fast | 0.106 ns | at least 0 |
+| worst setup slack, slow and fast | 2.70 ns | at least 0 |
+| worst hold slack, slow and fast | 0.102 ns | at least 0 |
 
-The figures come from the run of `make test` on a clean clone of commit 3ef88c1, in which the planted logic fault (TIDX names the next measurement) was caught by rtl_bench.
+The figures come from the run of `make test` on a clean clone of commit d99dbc7, in which the planted logic fault (TIDX names the next measurement) was caught by rtl_bench.
 
 ## Tester flow
 
@@ -228,22 +226,21 @@ A tester raises TEST with TSEL 15 while the converter is enabled, reads the ten 
 
 ## Measured figures
 
-The README holds the table of every row with its limit and its figure at each corner. The block figures that no row bounds are these, from the run of `make test` on a clean clone of commit 3ef88c1 unless the last column names another run:
+The README holds the table of every row with its limit and its figure at each corner. The block figures below come from the run of `make test` on a clean clone of commit d99dbc7 where the last column names it, and are of the earlier revision where it names commit 3ef88c1:
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| OTA gain-bandwidth product, from the PH2 gain at 1 MHz | 33.4 MHz | 25.4 MHz | 46.3 MHz | `signoff sim signoff/horvan.toml ota` |
+| OTA gain-bandwidth product, from the PH2 gain at 1 MHz | 33.4 MHz | 25.4 MHz | 46.3 MHz | `signoff sim signoff/horvan.toml ota`, 3ef88c1, earlier revision |
 | OTA slope of a 0.48 V output step, 20 to 80 % | 2.6 V/us | 2.1 V/us | 3.5 V/us | same |
 | OTA and bias current in test mode | 24.8 uA | 14.4 uA | 46.1 uA | same |
-| comparator resolve time, CMPCK to 90 % of Q, for 1 mV | 2.3 ns | 3.7 ns | 1.7 ns | `signoff sim signoff/horvan.toml comparator` |
-| the same for 0.1 uV | 2.8 ns | 4.5 ns | 2.1 ns | same |
-| comparator regeneration time constant | 53 ps | 93 ps | 40 ps | same |
-| comparator offset, sigma of 10 fixed-seed samples | 2.40 mV | | | `signoff sim signoff/horvan.toml comparator --corner tt --samples 10` |
-| trip-point shift when capacitor 8 switches (kick on the floating array, row comparator_kick) | 0.043 mV | 0.000 mV | 0.056 mV | `signoff sim signoff/horvan.toml comparator_kick --corner tt,slow,fast` |
-| droop of X from the deciding gates' leakage over a conversion at 0.31 and 0.89 V (row comparator_leakage) | | | 0.170 LSB | `signoff sim signoff/horvan.toml comparator_leakage --corner fast` |
-| MSB transition in test mode (mct_tran) | 1.065 LSB | 1.142 LSB | 0.976 LSB | `make mct-tran` at each corner |
-| MSB transition of the array bench | 1.040 LSB | 1.118 LSB | 0.952 LSB | `signoff run signoff/cdac_array.toml` |
+| comparator offset of the array pair, sigma of 10 fixed-seed samples (row comparator_offset) | 3.20 mV | | | `signoff sim signoff/horvan.toml comparator_offset --corner tt --samples 10`, d99dbc7 |
+| trip-point shift when capacitor 8 switches (kick on the floating array, row comparator_kick) | 0.028 mV | -0.071 mV | 0.028 mV | `signoff sim signoff/horvan.toml comparator_kick --corner tt,slow,fast`, d99dbc7 |
+| droop of X from the deciding gates' leakage over a conversion at 0.31 and 0.89 V (row comparator_leakage) | | | 0.128 LSB | `signoff sim signoff/horvan.toml comparator_leakage --corner fast`, d99dbc7 |
+| MSB transition in test mode (mct_tran, row test_mode_transition) | 1.03 LSB | 1.11 LSB | 0.94 LSB | `signoff sim signoff/horvan.toml mct_tran --corner tt,slow,fast`, d99dbc7 |
+| MSB transition of the array bench | 1.040 LSB | 1.118 LSB | 0.952 LSB | `signoff run signoff/cdac_array.toml`, 3ef88c1, earlier revision |
 
-Q is captured on the falling clock edge, about 40 ns after CMPCK rises at the comparator. Extrapolating the regeneration at slow, any input above about 1e-173 V has resolved by then, so the flops that read Q on that edge (UP, DN, the code bit and, in test mode, the one decision flop that the count follows) see a settled level. When the tail turns on, the input pair's gates draw about 15 fC from the floating top plates, and because a moved capacitor's bottom plates hang on VREFP through a PMOS on one side and on VREFN through an NMOS on the other, part of that kick used to reach the decision as a code-dependent offset of 0.22 mV at tt. A node NK, two inverters after CMPCK so that it rises as TAIL falls, returns over half the charge to each gate through a 2.2 um MIM capacitor, and the shift is now within 0.06 mV at every corner. The test mode cannot see this shift, because it reads the integrator, so it has a row of its own on the comparator_kick bench, which loads X with the sampler, the switches and the extracted array as the converter does.
+The comparator bench also prints the resolve time and the regeneration time constant; they are not recorded for this revision, and those of the earlier revision were of a comparator with one input pair.
 
-At fast, 85 C, the comparator's input pair leaks into X through its gates: about 0.25 nA a side at 0.6 V while it evaluates, 2.3 nA on a side at 0.9 V, and 0.05 nA in reset. It is above the 20 pA budget of the plan. Its cost was measured on the comparator_leakage bench, which converts 0.31 V and 0.89 V on the floating extracted array with the capacitors moved as the logic moves them (codes 17 and 1006), once with the comparator deciding and once held in reset, and compares X_P - X_N before the tenth decision: 0.17 LSB at fast, referred to the input, under the quarter LSB that would call for another pair. The leakage in reset is in both runs and is not counted. The comparator's noise is estimated from .noise by the model bench (Real-number model above).
+Q is captured on the falling clock edge, about 40 ns after CMPCK rises at the comparator, by UP, DN, the code bit and, in test mode, the one decision flop that the count follows. When the tail turns on, the array pair's gates draw charge from X itself, common mode on both sides, and because a moved capacitor's bottom plates hang on VREFP through a PMOS on one side and on VREFN through an NMOS on the other, part of that kick would reach the decision as a code-dependent offset. A node NK, two inverters after CMPCK so that it rises as TAIL falls, returns that charge to X through a 2.2 um MIM capacitor a side, and the shift is within 0.071 mV at every corner (row comparator_kick above). The test mode cannot see this shift, because it reads the integrator, so it has a row of its own on the comparator_kick bench, which loads X with the sampler, the switches and the extracted array as the converter does.
+
+At fast, 85 C, the comparator's array pair leaks into X through its gates, above the 20 pA budget of the plan (design review, V4). Its cost is measured on the comparator_leakage bench, which converts 0.31 V and 0.89 V on the floating extracted array with the capacitors moved as the logic moves them (codes 17 and 1006), once with the comparator deciding and once held in reset, and compares X_P - X_N before the tenth decision: 0.128 LSB at fast (row comparator_leakage above), referred to the input, under the quarter LSB that would call for another pair. The leakage in reset is in both runs and is not counted. The comparator's noise estimate is in Real-number model above.

@@ -104,7 +104,7 @@ We sized it from the integrator equations of the reduced-code paper (Feitoza, Ba
 | CMFB phase margin, least of the three phases with the CMFB in CK1 and in CK2 | | 45 deg | 79.9 deg | 82.4 deg | 75.9 deg |
 | OTA and bias current in test mode | | | 24.8 uA | 14.4 uA | 46.1 uA |
 
-The figures come from `signoff sim signoff/horvan.toml ota --corner tt`, and likewise at slow and fast. The DC gain and the two phase margins are those of the run of d99dbc7. The gain-bandwidth product, the crossover, the slope and the current are of the earlier revision (run of commit 3ef88c1); the OTA's circuit has not changed since, and that run read the same gain and phase margins. The devices that set them are these, with their operating points at tt on the earlier revision:
+The figures come from `signoff sim signoff/horvan.toml ota --corner tt`, and likewise at slow and fast. The DC gain and the two phase margins are those of the run of d99dbc7. The gain-bandwidth product, the crossover, the slope and the current are of the earlier revision (run of commit 3ef88c1); the OTA's circuit has not changed since, and that run read the same gain and phase margins. The devices that set them are these, with their operating points at tt from the ota bench on commit 215299e, whose OTA is the one used now:
 
 | Device | Size | At tt |
 |---|---|---|
@@ -116,9 +116,9 @@ The figures come from `signoff sim signoff/horvan.toml ota --corner tt`, and lik
 | Miller capacitor Cc | cap_cmim, 14.4 um square | 313 fF |
 | nulling resistor Rz | rhigh, 0.5/7.5 um | 25 kohm (34 kohm at slow, 16 kohm at fast) |
 
-The step response is not slew-limited. In the first 20 ns of the step at slow, on the earlier revision, the pair steers 55 % of its tail and XM5 still carries 0.7 uA, so the 20 to 80 % slope is the linear settling of the PH2 loop and follows its crossover. The second stage's own limit, its 5.1 uA into about 0.4 pF of Cc, Cf and comparator input, is 12 V/us at tt and 6 V/us at slow.
+The step response is not slew-limited. In the first 20 ns of the step at slow, in the ota bench on commit 215299e, the pair steers 55 % of its tail and XM5 still carries 0.7 uA, so the 20 to 80 % slope is the linear settling of the PH2 loop and follows its crossover. The second stage's own limit, its 5.1 uA into about 0.4 pF of Cc, Cf and comparator input, is 12 V/us at tt and 6 V/us at slow.
 
-The input pair sets the offset. Over the 10 fixed-seed samples of the ota_offset row at tt its standard deviation is 1.12 mV against the 1.5 mV limit (run of d99dbc7), where the same seeds gave 1.59 mV with a 20 um2 pair. The pair's area costs phase in the beta = 1 loop, so with it we doubled the first stage's currents and made Cc 2.3 times larger. That keeps the gain-bandwidth product near its old value, and Rz places the zero where the IRST loop keeps 61 deg at fast. The fixed loads are mirrored from a 1.8 uA leg of 2 um2 so that their mismatch against the tail stays within what the CMFB's 40 % share can take up. Over the same samples the output common mode stayed within 28 mV of VCM on the earlier revision.
+The input pair sets the offset. Over the 10 fixed-seed samples of the ota_offset row at tt its standard deviation is 1.12 mV against the 1.5 mV limit (run of d99dbc7), where the same seeds gave 1.59 mV with a 20 um2 pair. The pair's area costs phase in the beta = 1 loop, so with it we doubled the first stage's currents and made Cc 2.3 times larger. That keeps the gain-bandwidth product near its old value, and Rz places the zero where the IRST loop keeps 61 deg at fast. The fixed loads are mirrored from a 1.8 uA leg of 2 um2 so that their mismatch against the tail stays within what the CMFB's 40 % share can take up. Over the same samples the output common mode stayed within 28 mV of VCM on commit 215299e.
 
 The gain needed care, because long NMOS devices in this kit have a low Early voltage (about 2.5 V at L = 2 um at tt). The reference and the second-stage sinks use 0.5 um devices and the input pair has cascodes. The tail, the load bias and the CMFB devices share L = 1 um, so their ratios, and with them the first stage's current balance, hold at every corner.
 
